@@ -1,0 +1,61 @@
+# ------------------------------------------------------------------------------
+# Makefile  --  Tahra results, characterisation and CI
+# ------------------------------------------------------------------------------
+
+SIGNOFF  ?= signoff
+CONFIG   := signoff/tahra.toml
+EXTRA    := benches/characterise.toml
+SIM      := $(SIGNOFF) sim
+MODES    := 0 1
+
+include mk/logic.mk
+
+.PHONY: all results blocks op noise timing unit test test-timing clean
+
+all: results
+
+# ==============================================================================
+# Typical-corner results of every transistor bench
+# ==============================================================================
+
+RESULT_BENCHES := settle_int1 settle_int2 startup power dc fullscale ripple sine
+
+results:
+	@for bench in $(RESULT_BENCHES); do \
+	    $(SIM) $(CONFIG) $$bench --corner tt --at mode=0,1 || exit 1; \
+	done
+
+# ==============================================================================
+# Characterisation outside the sign-off rows
+# ==============================================================================
+
+blocks:
+	@for bench in switch_tg_tb comparator_tb daclatch_tb clockgen_tb; do \
+	    $(SIM) $(EXTRA) $$bench --corner tt || exit 1; \
+	done
+
+op:
+	@$(SIM) $(EXTRA) ringamp_op --corner tt --schematic --at mode=0,1
+
+noise:
+	@$(SIM) $(EXTRA) noise_int1 --corner tt --at mode=0,1
+
+timing:
+	@$(SIM) $(EXTRA) timing --corner tt --at mode=0,1
+
+# ==============================================================================
+# CI
+# ==============================================================================
+
+unit: sinc3-bench test-readout test-waveforms test-timing
+
+test-timing:
+	@python3 -m unittest discover -s tests -p 'test_timing.py'
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: unit
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,263 @@
+.. ------------------------------------------------------------------------------
+.. notes.rst  --  Design notes: failures met, their causes and fixes
+.. ------------------------------------------------------------------------------
+
+===================
+Tahra Design Notes
+===================
+
+1. Scope
+========
+
+These notes record each design failure met while the modulator was first
+built at transistor level, with its cause and its fix, and the estimates that
+the plan asked for. Every figure names the run that made it. All figures come
+from the schematic (kit devices with junction areas and estimated wire loads);
+nothing here has been extracted from a layout. Runs are ``signoff sim`` of a
+bench at the tt corner (1.8 V, 27 C) unless stated otherwise, and were made
+with the netlists as committed alongside these notes.
+
+2. Ring amplifier
+=================
+
+2.1 Rail-to-rail ringing of the first cut
+-----------------------------------------
+
+The first sizing (third stage 1 and 2 um wide, second stage on 0.3 um
+channels, a 6 kOhm fast string) rang from rail to rail through every
+integrating phase. A small-signal loop-gain bench of one half at its balance
+point gave 67 dB of DC gain, a 690 MHz crossover and non-dominant poles at the
+first- and second-stage outputs of 220 and 280 MHz, so the loop had no phase
+margin at all. The fix lowered the idle transconductance of the third stage
+(minimum-width devices, a longer dead-zone string) and raised the two internal
+poles (short-channel first stage, second stage twice as wide). The same bench
+then showed about 60 degrees at a crossover near 110 MHz.
+
+2.2 Static current through the disabled string
+----------------------------------------------
+
+The second stage was first disabled by a header and a footer with a pull-up on
+the PMOS drain and a pull-down on the NMOS drain. Both pulls sat across the
+dead-zone string, which then drew about 100 uA in fast mode while the stage
+was meant to be off. The enable switch now sits in the string itself: with the
+string open, the stage's own devices (both on, since the first stage sits at
+its trip point while it auto-zeroes) hold the third-stage gates at the rails
+and no current flows.
+
+2.3 MODE switch near the upper end of the string
+------------------------------------------------
+
+The MODE switch was a PMOS across the upper part of the string. Its source sits
+about one PMOS threshold below VDD, so at ss_cold it has almost no gate drive,
+and fast mode would keep the precise dead zone (finding S2 of the design
+review). The switch is now an NMOS across the lower segment, driven from an
+inverted MODE, next to the enable switch. Both low-end switches are 1 um lvt
+devices; wider ones (2 um) added enough capacitance at the string's low end to
+make the first integrator ring again (tail_pp_mv 2.0 to 3.7 mV in
+settle_int1, fast mode, for fast-string lengths of 9 to 14 um), so their
+sizing for ss_cold is left to the corner work.
+
+2.4 Common-mode feedback too slow through the first-stage gate
+--------------------------------------------------------------
+
+With the common-mode capacitors on the first-stage gate, a common-mode error
+moves the virtual ground by 2 Ccm/Coff of itself, and only a fraction Cs1/Ci1
+of that reaches the output each clock: 2.5 % per clock with 50 fF. The first
+integrator's output common mode took about 40 clocks to recover from its
+start-up value. The capacitors now put their charge on the summing nodes,
+which corrects 2 Ccm/Ci of the error per clock: about 9 % in the first
+integrator (100 fF against 2 pF) and 33 % in the second (50 fF against
+200 fF).
+
+2.5 Operating point and the first clock of a bench
+---------------------------------------------------
+
+The DC operating point leaves every floating integrator node at 0 V, and the
+benches first opened in phase 2, so the first ring amplifier was enabled before
+it had ever auto-zeroed and both outputs collapsed towards ground; the
+common mode then took most of the settle_int1 run to recover (cm_error_mv
+240 mV after 48 clocks). The fixture now starts the clock high, so every run
+opens with the first amplifier auto-zeroing, and the benches other than the
+startup bench start the integrator outputs at VCM, as they would be after
+start-up. The second amplifier still starts un-zeroed (finding S5); the
+warm-up before the first measured phase or reading covers it.
+
+2.6 Kicks inside the measurement window
+---------------------------------------
+
+The top plates of Cs1, Cs2 and Cd2 were first wired straight to the summing
+nodes, so the bottom-plate switches opened onto a live summing node, and the
+last 2 ns of the first integrator's phase held a 10 mV kick from the edges
+at the end of phase 2. The top plates now have their own switches on the early
+phases, and the first integrator's integrating phase is measured up to the fall
+of ph2e, the instant at which Cs2 takes y1. Likewise the second integrator's
+phase ends at the fall of ph1e.
+
+2.7 Second integrator's common mode fed from the first
+------------------------------------------------------
+
+Cs2's bottom plates went to VCM in phase 1, so each clock carried
+Cs2 (y1cm - VCM) into the second summing node (finding S4). The two bottom
+plates are now joined to each other in phase 1, which keeps the differential
+charge and removes the common-mode one, and saves a switch.
+
+3. First integrator settling
+============================
+
+The settle_int1 row (0.4 mV from 20 ns to the end of the phase) is not met.
+The first integrator approaches its final value from one side: after slewing,
+the second-stage string must climb back from the rail with only the small
+drive that the nearly settled loop gives the first stage, and the third stage
+runs down an exponential current-voltage curve, so the last millivolt creeps
+in over several nanoseconds. Raising the idle current speeds the creep but
+costs phase margin at the same time. Three attempts are recorded here, each a
+settle_int1 run in fast mode at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - settle_error_mv
+     - tail_pp_mv
+   * - 1
+     - MODE switch as a PMOS at the top, 9 um fast string, reltol 1e-3
+     - 0.94
+     - 0.46
+   * - 2
+     - as 1, 6 um fast string (about three times the idle current)
+     - 0.73
+     - 1.19
+   * - 3
+     - as 1, first stage 1.5 times wider, fast string 7, 9 and 11 um
+     - 1.11 to 1.75
+     - 1.9 to 2.6
+   * - committed
+     - NMOS MODE and enable switches at the low end, 14 um fast string,
+       reltol 1e-5
+     - 1.16
+     - 0.73
+
+The row stays on the open list with the committed figure. The tails above were
+read with a 2.5 ns step and reltol 1e-3 in the first three attempts, which is
+too coarse for figures below a millivolt; the settle benches now run at
+reltol 1e-5 with a step of tclk/500.
+
+4. Operating point of the ring amplifier
+========================================
+
+The ringamp_op bench (``make op``) holds both outputs at VCM, auto-zeroes
+with the summing nodes at VCM, then sweeps each summing node through 20 mV and
+reads the third-stage currents of each half. The idle current is taken where
+the two third-stage currents are equal, and the input-referred dead zone is
+the width of the sweep over which both stay below ten times that current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Idle current per half
+     - Input-referred dead zone
+     - Plan's window
+   * - fast
+     - 0.24 uA
+     - 2.7 mV
+     - 0.3 to 5 uA, 0.2 to 1 mV
+   * - precise
+     - 0.07 uA
+     - 2.4 mV
+     - 0.3 to 5 uA, 0.2 to 1 mV
+
+Both halves read the same figures, as the schematic has no mismatch. Neither
+mode meets the plan's dead-zone window, and the precise idle current is below
+it. The two windows cannot both hold with this loop: at the first integrator's
+load, a stable crossover needs the third stage's idle transconductance times
+the first two stages' gain to stay near the value these figures give, so a
+dead zone of 1 mV (four times the gain) would need a quarter of the idle
+current. This is recorded for the corner work, which must move the internal
+poles up before either window can be met.
+
+5. Noise estimate
+=================
+
+The noise_int1 bench (``make noise``) is an estimate from .noise, as ngspice
+has no periodic noise analysis and its devices are silent in transient. It
+holds the first integrator in its phase-2 state with noiseless switch
+resistances, so only the ring amplifier is noisy, and reads the differential
+noise at the summing nodes, which is the charge error that each clock freezes
+into Ci1, referred to the input. The spectrum is split into a white part,
+clipped at its level at 316 MHz, and the flicker excess over it. The white part
+is doubled for the auto-zero sample; the flicker part is weighted by
+4 sin^2(pi f T/2) for the correlated double sampling. Each per-clock variance
+is spread evenly up to half the clock rate, so the in-band share is the
+variance over the oversampling ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line, below the -6 dBFS tone
+     - Fast (OSR 64)
+     - Precise (OSR 256)
+     - Plan's budget
+   * - white, after CDS (estimate)
+     - 75.1 dB
+     - 85.8 dB
+     - 85 dB or more, 91 dB or more
+   * - flicker, after CDS (estimate)
+     - 79.6 dB
+     - 83.7 dB
+     - 95 dB or more
+   * - whole amplifier (estimate)
+     - 73.8 dB
+     - 81.6 dB
+     -
+
+The white floor is 13 nV/rtHz at the summing nodes and stays flat to about
+600 MHz, because the closed loop is fast; the flicker of the 0.15 um first
+stage reaches well past the frequency that CDS removes. Both lines miss the
+plan's budget, and in fast mode the amplifier alone would take the SNDR to
+about 68 dB with quantisation. The loop model and its noise rows are not built
+yet; the fix (a first stage on longer channels and a narrower noise bandwidth
+at the end of the phase) belongs to that work.
+
+6. Simulation speed
+===================
+
+A whole-modulator clock costs about 250 BSIM4 devices through some 100
+accepted time points and five Newton iterations each. On a 64-clock smoke run
+at tt in fast mode with a step limit of tclk/20, the default sparse solver
+took 57 s, KLU 39 s, and KLU with device bypass 31 s, with the same time
+points and iterations. The sign-off configuration sets ``klu bypass=1`` for
+every simulation. The measured time per clock and the tolerance shift of a
+reading are in section 7.
+
+7. Timing measurement
+=====================
+
+To be filled from the timing bench.
+
+8. Blocks
+=========
+
+The blocks other than the ring amplifier met these failures while being
+sized at tt.
+
+- Comparator: an SR latch of NAND gates driven straight from the StrongArm
+  nodes gave every 1 mV decision wrongly, because the NANDs' series nodes
+  loaded the two nodes by the stored state; inverters now buffer them. Gating
+  PMOS pull-ups directly from those nodes failed the same way; NMOS pull-downs
+  from the buffered signals into a cross-coupled pair replaced them.
+- Comparator: an input pair on 0.15 um channels gave about 8.4 mV of offset
+  sigma; 0.2 um brought it to 6.8 mV (32 fixed-seed mismatch runs) for 15 ps.
+- Comparator and DAC latch benches: a step limit of exactly 20 ps, and ideal
+  sources straight on the comparator inputs, both stopped ngspice with
+  "timestep too small"; the benches use 9 ps and drive through 1 kOhm and
+  0.5 pF.
+- Clock generator: the early phases first fell after their own phases,
+  because the early NAND drove its 60 fF load directly; a light gate with its
+  own drivers and a long-channel stage after the tap fixed it. Releasing each
+  half from the other's complement let the phases overlap by 50 ps; each half
+  is now released by inverters that sense ph1 and ph2 themselves.
+- Decimator bench: unknown outputs were first checked only on falling edges,
+  which missed a valid flip-flop left without a reset; the bench now checks on
+  rising edges too.

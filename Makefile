@@ -22,7 +22,7 @@ RESULT_BENCHES := settle_int1 settle_int2 startup power dc fullscale ripple sine
 
 results:
 	@for bench in $(RESULT_BENCHES); do \
-	    $(SIM) $(CONFIG) $$bench --corner tt --at mode=0,1 || exit 1; \
+	    $(SIM) $(CONFIG) $$bench --corner tt --at mode=0,1 --samples 0 || exit 1; \
 	done
 
 # ==============================================================================

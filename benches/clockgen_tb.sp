@@ -2,7 +2,6 @@ clockgen_tb -- non-overlapping clock generator timing and power
 * ------------------------------------------------------------------------------
 * clockgen_tb.sp  --  clock generator timing and power
 * ------------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/clockgen.spice
 
 * clock and measurement window

@@ -2,7 +2,6 @@ comparator_tb  --  decision time, sign check, kickback and power at 20 MHz
 * ------------------------------------------------------------------------------
 * comparator_tb.sp  --  comparator decision and power bench
 * ------------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/comparator.spice
 .include ../cells/daclatch.spice
 

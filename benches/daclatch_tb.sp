@@ -2,7 +2,6 @@ daclatch_tb  --  decision latch and DAC switch drivers, logic and delays
 * ------------------------------------------------------------------------------
 * daclatch_tb.sp  --  DAC latch logic and timing bench
 * ------------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/daclatch.spice
 
 .param period=50n

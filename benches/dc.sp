@@ -1,4 +1,7 @@
 * Tahra dc bench: readings at 0, +0.25 and -0.5 of full scale
+* ------------------------------------------------------------------------------
+* dc.sp  --  Readings at zero, +0.25 and -0.5 FS
+* ------------------------------------------------------------------------------
 
 .include ../cells/switch_tg.spice
 .include ../cells/ringamp.spice

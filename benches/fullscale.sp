@@ -1,4 +1,7 @@
 * Tahra fullscale bench: readings at +0.75 and -0.75 of full scale
+* ------------------------------------------------------------------------------
+* fullscale.sp  --  Readings at +0.75 and -0.75 FS
+* ------------------------------------------------------------------------------
 
 .include ../cells/switch_tg.spice
 .include ../cells/ringamp.spice
@@ -44,15 +47,7 @@ Xdut   INP INN VREFP VREFN VCM CLK MODE DOUT VDD 0 tahra
 
 .tran {tclk/20} {tstop}
 
-* headroom of each integrator output, per side
-.meas tran y1p_max_v max v(xdut.y1p) from={ta}
-.meas tran y1p_min_v min v(xdut.y1p) from={ta}
-.meas tran y1n_max_v max v(xdut.y1n) from={ta}
-.meas tran y1n_min_v min v(xdut.y1n) from={ta}
-.meas tran y2p_max_v max v(xdut.y2p) from={ta}
-.meas tran y2p_min_v min v(xdut.y2p) from={ta}
-.meas tran y2n_max_v max v(xdut.y2n) from={ta}
-.meas tran y2n_min_v min v(xdut.y2n) from={ta}
+.csparam ta = {ta}
 
 .control
 save v(clk) v(dout) v(xdut.ph1e) v(inp_s) v(inn_s) v(mark) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
@@ -63,6 +58,16 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata tran.txt v(clk) v(dout) ph1e uin v(mark)
+
+* headroom of each integrator output, per side
+meas tran y1p_max_v max v(xdut.y1p) from=$&ta
+meas tran y1p_min_v min v(xdut.y1p) from=$&ta
+meas tran y1n_max_v max v(xdut.y1n) from=$&ta
+meas tran y1n_min_v min v(xdut.y1n) from=$&ta
+meas tran y2p_max_v max v(xdut.y2p) from=$&ta
+meas tran y2p_min_v min v(xdut.y2p) from=$&ta
+meas tran y2n_max_v max v(xdut.y2n) from=$&ta
+meas tran y2n_min_v min v(xdut.y2n) from=$&ta
 .endc
 
 .end

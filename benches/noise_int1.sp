@@ -1,4 +1,7 @@
 * Tahra noise_int1 bench: first integrator's in-band input-referred noise
+* ------------------------------------------------------------------------------
+* noise_int1.sp  --  First integrator noise estimate from .noise
+* ------------------------------------------------------------------------------
 
 .include ../cells/ringamp.spice
 
@@ -55,13 +58,13 @@ setplot noise1
 let s = onoise_spectrum^2
 let f = frequency
 
-* The white floor is read on the plateau at 316 MHz (point 150 of the sweep),
-* above the flicker corner and below the loop's roll-off. The white part is
-* the spectrum clipped to that floor, flicker the rest.
-let floor = s[150]
-let above = s gt floor
-let white = s - (s - floor)*above
-let fl = s - white
+* Flicker is taken as the 1/f line through the spectrum at 1 kHz (point 40 of
+* the sweep), clipped to the spectrum itself; the white part is the rest.
+let kflicker = s[40]*1e3
+let oneoverf = kflicker/f
+let below = oneoverf lt s
+let fl = oneoverf*below + s*(1 - below)
+let white = s - fl
 
 * correlated double sampling: the auto-zero takes the first-stage noise half a
 * clock before the charge transfer ends
@@ -89,7 +92,6 @@ let flicker_db = 10*log10(tone/inband_flicker)
 let total_db = 10*log10(tone/(inband_white + inband_flicker))
 echo "white_v2 = $&white_v2"
 echo "flicker_v2 = $&flicker_v2"
-echo "floor_v2hz = $&floor"
 echo "white_below_tone_db = $&white_db"
 echo "flicker_below_tone_db = $&flicker_db"
 echo "amplifier_below_tone_db = $&total_db"

@@ -1,4 +1,7 @@
 * Tahra power bench: supply, reference and input power
+* ------------------------------------------------------------------------------
+* power.sp  --  Supply, reference and input power
+* ------------------------------------------------------------------------------
 
 .include ../cells/switch_tg.spice
 .include ../cells/ringamp.spice

@@ -1,4 +1,7 @@
 * Tahra ringamp_op bench: third-stage idle current and input-referred dead zone
+* ------------------------------------------------------------------------------
+* ringamp_op.sp  --  Ring amplifier idle current and dead zone
+* ------------------------------------------------------------------------------
 
 .include ../cells/ringamp.spice
 

@@ -1,4 +1,7 @@
 * Tahra ripple bench: readings with 100 mVpp square ripple on the supply
+* ------------------------------------------------------------------------------
+* ripple.sp  --  Readings under supply ripple
+* ------------------------------------------------------------------------------
 
 .include ../cells/switch_tg.spice
 .include ../cells/ringamp.spice

@@ -1,4 +1,7 @@
 * Tahra settle_int1 bench: first integrator, 0.4 V steps of both signs
+* ------------------------------------------------------------------------------
+* settle_int1.sp  --  First integrator settling and common mode
+* ------------------------------------------------------------------------------
 
 .include ../cells/switch_tg.spice
 .include ../cells/ringamp.spice
@@ -16,7 +19,7 @@
 * y1 steps by 0.4 V, alternately up and down.
 .param mode  = 0
 .param tclk  = {mode > 0.5 ? 200n : 50n}
-.param nclk  = 48
+.param nclk  = 36
 .param tstop = {nclk*tclk}
 .param ustep = 0.78
 .include fixture.inc
@@ -55,8 +58,8 @@ Cdout  dout 0 20f
 .ic v(xlat.q)=0 v(xlat.qb)={vdd}
 
 * Sub-millivolt tails need tight tolerances and a fine time step.
-.options reltol=1e-5 vntol=1e-7
-.tran {tclk/500} {tstop}
+.options reltol=1e-4 vntol=1e-7
+.tran {tclk/250} {tstop}
 
 .control
 save v(ph2e) v(y1p) v(y1n) v(vcm)

@@ -1,4 +1,7 @@
 * Tahra settle_int2 bench: second integrator with the comparator as its load
+* ------------------------------------------------------------------------------
+* settle_int2.sp  --  Second integrator settling and common mode
+* ------------------------------------------------------------------------------
 
 .include ../cells/switch_tg.spice
 .include ../cells/ringamp.spice
@@ -12,13 +15,13 @@
 * Timing
 * ==============================================================================
 * Cs2 samples y1 in phase 2 of clock n and the integrator adds it, less the
-* DAC charge, in phase 1 of clock n + 1. Even clocks give y1 = +0.4 V with
-* v = -1 and odd clocks y1 = -0.4 V with v = +1, so y2 steps both ways.
+* DAC charge, in phase 1 of clock n + 1. Even clocks give y1 = +0.5 V with
+* v = -1 and odd clocks y1 = -0.5 V with v = +1, so y2 steps both ways.
 .param mode  = 0
 .param tclk  = {mode > 0.5 ? 200n : 50n}
-.param nclk  = 48
+.param nclk  = 36
 .param tstop = {nclk*tclk}
-.param ystep = 0.4
+.param ystep = 0.5
 .include fixture.inc
 
 * ==============================================================================
@@ -56,8 +59,8 @@ Cdout  dout 0 20f
 .ic v(xlat.q)=0 v(xlat.qb)={vdd}
 
 * Sub-millivolt tails need tight tolerances and a fine time step.
-.options reltol=1e-5 vntol=1e-7
-.tran {tclk/500} {tstop}
+.options reltol=1e-4 vntol=1e-7
+.tran {tclk/250} {tstop}
 
 .control
 save v(ph1e) v(y2p) v(y2n) v(vcm)

@@ -1,4 +1,7 @@
 * Tahra startup bench: supply ramp from 0 V in 2 us with the clock running
+* ------------------------------------------------------------------------------
+* startup.sp  --  Start-up from a supply ramp
+* ------------------------------------------------------------------------------
 
 .include ../cells/switch_tg.spice
 .include ../cells/ringamp.spice

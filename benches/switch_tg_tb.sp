@@ -2,7 +2,6 @@ switch_tg_tb  --  on-resistance of the input and mid-rail transmission gates
 * ------------------------------------------------------------------------------
 * switch_tg_tb.sp  --  transmission gate on-resistance bench
 * ------------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/switch_tg.spice
 
 * Supply and gate drive

@@ -1,4 +1,7 @@
 * Tahra timing bench: CPU time per clock and the reading's tolerance shift
+* ------------------------------------------------------------------------------
+* timing.sp  --  Simulation speed and tolerance shift
+* ------------------------------------------------------------------------------
 
 .include ../cells/switch_tg.spice
 .include ../cells/ringamp.spice
@@ -34,8 +37,10 @@ Vmark  mark 0 PWL(0 0 {ta} 0 {ta+1n} 1)
 
 Xdut   INP INN VREFP VREFN VCM CLK MODE DOUT VDD 0 tahra
 
-.ic v(xdut.y1p)={vcm} v(xdut.y1n)={vcm} v(xdut.y2p)={vcm} v(xdut.y2n)={vcm}
+* the solver options of the sign-off configuration
 .options klu bypass=1
+
+.ic v(xdut.y1p)={vcm} v(xdut.y1n)={vcm} v(xdut.y2p)={vcm} v(xdut.y2n)={vcm}
 .ic v(xdut.v)=0 v(xdut.vb)={vdd} v(xdut.xlat.q)=0 v(xdut.xlat.qb)={vdd}
 
 .control

@@ -12,7 +12,6 @@
 
 * P side
 Xsyp   y1p  s2p  ph2  ph2b  vdd vss switch_tg wn=1.0 wp=2.0                 $ 100 fF settles in under 1 ns
-Xscm   s2p  s2n  ph1  ph1b  vdd vss switch_tg wn=1.0 wp=2.0                 $ joins the bottom plates, no common-mode charge
 XCsp   topp s2p       sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92             $ Cs2 100 fF, k2 = 0.5
 Xsdp   d2p  vcm  ph2  ph2b  vdd vss switch_tg wn=0.42 wp=0.84
 XMrpp  d2p  sel2pb vrefp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -37,8 +36,14 @@ Xsumn  sumn vcm  ph2e ph2eb vdd vss switch_tg wn=1.0 wp=2.0
 XCin   sumn y2n       sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCln   y2n  vss       sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
 
+* bottom plates of Cs2 joined in phase 1
+* Joining them, rather than taking each to VCM, passes the differential charge
+* and keeps the first integrator's common mode out of this one.
+Xscm   s2p  s2n  ph1  ph1b  vdd vss switch_tg wn=1.0 wp=2.0
+
 * ring amplifier
-* Enabled from the fall of phase 2 to its next rise, auto-zeroed on ph2e.
+* Enabled from the fall of phase 2 to its next rise, auto-zeroed on ph2e. Ccm
+* is 50 fF, a third of the output common-mode error per clock.
 Xamp   sumn sump y2p y2n vcm ph2e ph2eb ph2b ph2 mode vdd vss ringamp wcm=4.92
 
 * wire and bottom-plate estimates

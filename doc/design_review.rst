@@ -12,7 +12,12 @@ Tahra Design Review Record
 The plan was reviewed before design by reviewers who had only the
 specification, the locked limits and the plan, and who worked concrete cases
 through it by hand. No circuit was simulated in that review. A second reading
-of the plan added case S1. Each finding is listed in the next table with the
+of the plan added case S1. The changes that the first transistor-level build
+made to the plan (common-mode feedback on the summing nodes, top-plate
+switches on the early phases, the enable and MODE switches in the dead-zone
+string, the DAC latch's outputs and the measurement windows) were reviewed
+again in the same way, from the specification and the amended plan only, and
+added findings A1 to A4. Each finding is listed in the next table with the
 case that fails, its severity, the change made (or the reason for none) and the
 test or run that covers it. A run named here is a signoff row unless it says
 otherwise.
@@ -142,3 +147,42 @@ otherwise.
        mismatch samples.
      - ripple_pos, ripple_neg, and the project's ripple_*_edges and
        ripple_*_mismatch rows
+   * - A1
+     - The MODE switch (a PMOS) and the enable switch sat inside the dead-zone
+       string, whose nodes lie about one threshold from either rail; at
+       ss_cold the PMOS gets about 0.7 V of gate drive against a threshold of
+       0.72 V or more, so fast mode would keep the precise dead zone.
+     - serious
+     - Both switches are NMOS at the low end of the string, with full gate
+       drive from VDD; the MODE switch is driven by an inverted MODE. Their
+       width against ss_cold is left to the corner work, because wider
+       switches made the first loop ring at tt.
+     - settle_int1 and settle_int2 at every corner, both modes; ringamp_op
+       at the crossings
+   * - A2
+     - The common-mode plates leave the held outputs on the edge that
+       disables the first amplifier, so their signal-dependent channel charge
+       stays on y1: a leak of about 9e-4 per clock, 0.044 %FS low at -0.5 FS
+       (with Cs2's switch, 0.066 %FS against a 0.03 % allowance).
+     - serious
+     - Not changed yet. The dc rows measure the whole error at every corner;
+       connecting the plates only for an early pulse of the integrating
+       phase is the remedy if they need it.
+     - dc_* and function_fullscale at every corner and sample
+   * - A3
+     - The second integrator's common-mode loop is proportional, so its
+       settled error is the net common-mode charge per clock over 2 Ccm
+       (20 mV per fC with 25 fF), and Cs2's bottom plates going to VCM carried
+       the first integrator's common-mode error into it every clock.
+     - moderate
+     - Cs2's P and N bottom plates are joined to each other in phase 1
+       instead of going to VCM, and Ccm of the second amplifier is 50 fF.
+     - int2_cm_* (cm_error_mv) at every corner, both modes; startup rows
+   * - A4
+     - With the clock high at the start of a run, the first amplifier
+       auto-zeroes but the second is enabled without ever having been zeroed,
+       so the first decisions and the first settle_int2 step are arbitrary.
+     - minor
+     - No circuit change: the benches skip 16 phases before measuring, and
+       the first reading window starts 66 clocks after its segment begins.
+     - settle_int2 (16 phases of warm-up); dc and ripple readings

@@ -49,7 +49,7 @@ and no current flows.
 
 The MODE switch was a PMOS across the upper part of the string. Its source sits
 about one PMOS threshold below VDD, so at ss_cold it has almost no gate drive,
-and fast mode would keep the precise dead zone (finding S2 of the design
+and fast mode would keep the precise dead zone (finding A1 of the design
 review). The switch is now an NMOS across the lower segment, driven from an
 inverted MODE, next to the enable switch. Both low-end switches are 1 um lvt
 devices; wider ones (2 um) added enough capacitance at the string's low end to
@@ -79,7 +79,7 @@ common mode then took most of the settle_int1 run to recover (cm_error_mv
 240 mV after 48 clocks). The fixture now starts the clock high, so every run
 opens with the first amplifier auto-zeroing, and the benches other than the
 startup bench start the integrator outputs at VCM, as they would be after
-start-up. The second amplifier still starts un-zeroed (finding S5); the
+start-up. The second amplifier still starts un-zeroed (finding A4); the
 warm-up before the first measured phase or reading covers it.
 
 2.6 Kicks inside the measurement window
@@ -97,7 +97,7 @@ phase ends at the fall of ph1e.
 ------------------------------------------------------
 
 Cs2's bottom plates went to VCM in phase 1, so each clock carried
-Cs2 (y1cm - VCM) into the second summing node (finding S4). The two bottom
+Cs2 (y1cm - VCM) into the second summing node (finding A3). The two bottom
 plates are now joined to each other in phase 1, which keeps the differential
 charge and removes the common-mode one, and saves a switch.
 
@@ -146,7 +146,9 @@ reltol 1e-5 with a step of tclk/500.
 4. Operating point of the ring amplifier
 ========================================
 
-The ringamp_op bench (``make op``) holds both outputs at VCM, auto-zeroes
+The ringamp_op bench (``make op``, that is ``signoff sim
+benches/characterise.toml ringamp_op --corner tt --schematic`` in each mode)
+holds both outputs at VCM, auto-zeroes
 with the summing nodes at VCM, then sweeps each summing node through 20 mV and
 reads the third-stage currents of each half. The idle current is taken where
 the two third-stage currents are equal, and the input-referred dead zone is
@@ -160,11 +162,11 @@ the width of the sweep over which both stay below ten times that current.
      - Input-referred dead zone
      - Plan's window
    * - fast
-     - 0.24 uA
-     - 2.7 mV
+     - 0.22 uA
+     - 2.6 mV
      - 0.3 to 5 uA, 0.2 to 1 mV
    * - precise
-     - 0.07 uA
+     - 0.065 uA
      - 2.4 mV
      - 0.3 to 5 uA, 0.2 to 1 mV
 
@@ -185,40 +187,43 @@ has no periodic noise analysis and its devices are silent in transient. It
 holds the first integrator in its phase-2 state with noiseless switch
 resistances, so only the ring amplifier is noisy, and reads the differential
 noise at the summing nodes, which is the charge error that each clock freezes
-into Ci1, referred to the input. The spectrum is split into a white part,
-clipped at its level at 316 MHz, and the flicker excess over it. The white part
-is doubled for the auto-zero sample; the flicker part is weighted by
-4 sin^2(pi f T/2) for the correlated double sampling. Each per-clock variance
-is spread evenly up to half the clock rate, so the in-band share is the
-variance over the oversampling ratio.
+into Ci1, referred to the input. The flicker part is the 1/f line through the
+spectrum at 1 kHz, clipped to the spectrum; the white part is the rest. The
+white part is doubled for the auto-zero sample, and the flicker part is
+weighted by 4 sin^2(pi f T/2) for the correlated double sampling. Each
+per-clock variance spreads evenly up to half the clock rate, so the in-band
+share is the variance over the oversampling ratio. The next table gives the
+in-band power of each line below the -6 dBFS tone (0.101 V^2), from
+``signoff sim benches/characterise.toml noise_int1 --corner tt`` in each mode.
 
 .. list-table::
    :header-rows: 1
 
-   * - Line, below the -6 dBFS tone
+   * - Line (estimate)
      - Fast (OSR 64)
      - Precise (OSR 256)
-     - Plan's budget
-   * - white, after CDS (estimate)
-     - 75.1 dB
-     - 85.8 dB
-     - 85 dB or more, 91 dB or more
-   * - flicker, after CDS (estimate)
-     - 79.6 dB
-     - 83.7 dB
+     - Plan's budget, fast and precise
+   * - amplifier white, after CDS
+     - 78.2 dB
+     - 81.5 dB
+     - 85 and 91 dB or more
+   * - amplifier flicker, after CDS
+     - 84.5 dB
+     - 89.1 dB
      - 95 dB or more
-   * - whole amplifier (estimate)
-     - 73.8 dB
-     - 81.6 dB
+   * - whole amplifier
+     - 77.3 dB
+     - 80.8 dB
      -
 
-The white floor is 13 nV/rtHz at the summing nodes and stays flat to about
-600 MHz, because the closed loop is fast; the flicker of the 0.15 um first
-stage reaches well past the frequency that CDS removes. Both lines miss the
-plan's budget, and in fast mode the amplifier alone would take the SNDR to
-about 68 dB with quantisation. The loop model and its noise rows are not built
-yet; the fix (a first stage on longer channels and a narrower noise bandwidth
-at the end of the phase) belongs to that work.
+Both lines miss the plan's budget. The noise bandwidth is wide because the
+closed loop is fast (its white spectrum stays flat to a few hundred MHz), and
+the flicker of the 0.15 um first stage reaches well past the few MHz that CDS
+removes. With the ideal loop's quantisation noise, the amplifier alone would
+leave about 68.9 dB of SNDR in fast mode (limit 68) and 80.7 dB in precise
+mode (limit 76, stretch 82). The loop model and its noise rows are not built
+yet; a first stage on longer channels and a narrower noise bandwidth at the
+end of the phase belong to that work.
 
 6. Simulation speed
 ===================
@@ -234,9 +239,61 @@ reading are in section 7.
 7. Timing measurement
 =====================
 
-To be filled from the timing bench.
+The timing bench (``make timing``) runs one reading of +0.25 FS, 265 clocks
+of the whole modulator, with KLU and device bypass, first at reltol 1e-3 and
+then at 1e-4, and reads both through sinc3. It ran at tt in both modes while
+five other transistor benches shared the machine's eight cores, so the times
+are those of a loaded machine, as in CI.
 
-8. Blocks
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - CPU per clock, reltol 1e-3
+     - CPU per clock, reltol 1e-4
+     - Reading, 1e-3 and 1e-4
+     - Shift
+   * - fast
+     - 0.71 s
+     - 0.53 s
+     - 25.026 %FS both
+     - 0
+   * - precise
+     - 0.71 s
+     - 0.49 s
+     - 25.034 %FS both
+     - 0
+
+The readings did not move at all between the two tolerances, against the
+plan's 0.02 %FS, so the benches keep the default reltol of 1e-3. The shorter
+times at 1e-4 come from the second run having more of the machine to itself,
+not from the tolerance. Note that a reading rests on a chaotic bitstream: on a
+64-clock run the KLU solver alone changed 22 of 63 decisions against the
+default solver, while the reading it gives stays within the sinc3
+quantisation error of about 0.04 %FS, so a shift of a few hundredths of a
+percent between runs is expected in general.
+
+Each bench's time limit is twice its clocks at 0.7 s per clock: 20 minutes
+for dc (776 clocks), 25 for ripple and sine (about 1,030), 15 for fullscale,
+10 for startup and the settle benches and 5 for power. The settle benches run
+at reltol 1e-5 with a step of tclk/500, about 4 s per clock, over 48 clocks.
+
+8. First look at the corners
+============================
+
+Every bench was run once at ss_cold and ff_hot with ``signoff sim ... --corner
+ss_cold`` and ``--corner ff_hot``, to list what fails; no block was resized for
+them yet. At ff_hot the DC, ripple and fullscale readings hold (0.22 %FS at
+worst), but the first loop's tail reaches 1.28 mV and both integrators' common
+mode sits 60 to 80 mV off VCM, so start-up never settles within the 50 mV band.
+At ss_cold the first integrator makes steps of only 0.1 V where 0.4 V are asked
+for, the second rings by tens of mV, the common mode sits 140 to 180 mV high,
+and readings are off by 7 to 10 %FS. Both ends are the dead-zone spread that
+the design review called R4: the string's drop is fixed while the thresholds
+move, so the third stage is too far off at ss_cold and too far on at ff_hot.
+The figures are in ``signoff/pending``.
+
+9. Blocks
 =========
 
 The blocks other than the ring amplifier met these failures while being

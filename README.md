@@ -26,22 +26,34 @@ into readings.
 
 The next table lists the typical-corner results of the transistor benches.
 Every figure comes from the schematic (kit devices with junction areas and
-estimated wire loads; no layout is drawn yet), from the run named beside it,
-`signoff sim signoff/tahra.toml BENCH --corner tt` with the mode given. The
+estimated wire loads; no layout is drawn yet), from
+`signoff sim signoff/tahra.toml BENCH --corner tt` with the mode given and the
+bench named in the last column. The
 other corners, mismatch, the loop model and the decimator's flow are listed in
 `signoff/pending` until they are met or built.
 
-| Figure | Limit | Fast | Precise | Run |
+| Figure | Limit | Fast | Precise | Bench |
 |---|---|---|---|---|
-| DC error at +0.25 FS | 0.3 %FS | 0.034 | 0.044 | dc |
-| DC error at -0.5 FS | 0.3 %FS | 0.030 | 0.032 | dc |
-| Zero-input reading | reported | 0.000 %FS | -0.012 %FS | dc |
-| Reading shift under ripple, +0.25 / -0.5 FS | 0.25 %FS | 0.018 / 0.023 | | ripple |
-| Readings at ±0.75 FS, no offset removed | 0.5 %FS | 0.069 | | fullscale |
-| Sine words against the input | 0.5 %FS | see doc/notes.rst | | sine |
-| First integrator settling error | 0.4 mV | 1.16 (not met) | | settle_int1 |
-| First integrator tail, peak-to-peak | 1 mV | 0.73 | | settle_int1 |
+| DC error at +0.25 FS | 0.3 %FS | 0.024 | 0.034 | dc |
+| DC error at -0.5 FS | 0.3 %FS | 0.066 | 0.052 | dc |
+| DC errors, four mismatch samples, worst | 0.3 %FS | 0.067 | 0.073 | dc |
+| Zero-input reading, four mismatch samples | reported | 0.10 to 0.33 %FS | 0.11 to 0.33 %FS | dc |
+| Reading shift under ripple, +0.25 / -0.5 FS | 0.25 %FS | 0.001 / 0.018 | | ripple |
+| Ripple shift, edges late in phase 2 and at the decision, worst | 0.25 %FS | 0.027 | | ripple |
+| Readings at ±0.75 FS, no offset removed | 0.5 %FS | 0.115 | | fullscale |
+| Sine words against the input | 0.5 %FS | 0.070 | | sine |
+| First integrator settling error | 0.4 mV | 1.15 (not met) | | settle_int1 |
+| First integrator tail, peak-to-peak | 1 mV | 0.71 | 0.41 | settle_int1 |
+| First integrator common mode | 50 mV | 16 | 21 | settle_int1 |
+| Second integrator tail, peak-to-peak | 1 mV | 0.14 | 0.003 | settle_int2 |
+| Second integrator common mode | 50 mV | 10 | 5 | settle_int2 |
+| Start-up | 64 clocks | 51 | 30 | startup |
 | Power | 1.5 / 0.5 mW | 0.38 | 0.34 | power |
+
+At ff_hot the DC, ripple and fullscale rows hold, while the first loop's tail
+and common mode do not; at ss_cold the integrators do not finish their steps
+and most rows fail. `signoff/pending` lists each with its figures, and
+doc/notes.rst gives the causes.
 
 ## Use
 

@@ -22,7 +22,7 @@ XMcore1pb  core1   ph2off  vdd     vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 a
 * of the early tap sets the non-overlap gap, the length after it the early lead.
 XMearly1n  early1  core1   vss     vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.22 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ L sets the gap
 XMearly1p  early1  core1   vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.22 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-XMdelay1n  delay1  early1  vss     vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ L sets the lead
+XMdelay1n  delay1  early1  vss     vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.72 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ L sets how early ph1e falls
 XMdelay1p  delay1  early1  vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.72 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMlate1n   late1   delay1  vss     vss  sky130_fd_pr__nfet_01v8  w=1.1  l=0.15 ad=0.319  as=0.319  pd=2.78  ps=2.78   $ fans out to both drivers
 XMlate1p   late1   delay1  vdd     vdd  sky130_fd_pr__pfet_01v8  w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58

@@ -293,6 +293,13 @@ the design review called R4: the string's drop is fixed while the thresholds
 move, so the third stage is too far off at ss_cold and too far on at ff_hot.
 The figures are in ``signoff/pending``.
 
+The integrators' switches are sized for tt (input gates 1 kOhm at worst,
+mid-rail gates 1.2 kOhm in the first integrator and 2.6 kOhm in the second).
+Estimates from the switch bench at tt, scaled for 1.62 V and -40 C, put them
+at 3 to 5 kOhm and 6 to 19 kOhm at ss_cold, above the plan's 2 and 3 kOhm, so
+they are resized with the corner work, together with the clock drivers that
+their gates load.
+
 9. Blocks
 =========
 

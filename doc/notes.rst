@@ -288,7 +288,8 @@ worst), but the first loop's tail reaches 1.28 mV and both integrators' common
 mode sits 60 to 80 mV off VCM, so start-up never settles within the 50 mV band.
 At ss_cold the first integrator makes steps of only 0.1 V where 0.4 V are asked
 for, the second rings by tens of mV, the common mode sits 140 to 180 mV high,
-and readings are off by 7 to 10 %FS. Both ends are the dead-zone spread that
+and readings are off by 7 to 10 %FS in fast mode (the precise-mode dc rows
+still hold there, at 0.27 %FS at worst). Both ends are the dead-zone spread that
 the design review called R4: the string's drop is fixed while the thresholds
 move, so the third stage is too far off at ss_cold and too far on at ff_hot.
 The figures are in ``signoff/pending``.
@@ -300,8 +301,39 @@ at 3 to 5 kOhm and 6 to 19 kOhm at ss_cold, above the plan's 2 and 3 kOhm, so
 they are resized with the corner work, together with the clock drivers that
 their gates load.
 
-9. Blocks
-=========
+9. Planted faults
+=================
+
+Each planted fault is a patch that signoff applies to a copy of the project.
+The figures below come from ``signoff sim signoff/tahra.toml settle_int1
+--corner tt`` in a patched copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Aimed at
+     - Effect at tt
+   * - ringamp_third_stage_width
+     - third-stage NMOS drawn 4.2 um wide instead of 0.42 um
+     - int1_stable_precise
+     - tail_pp_mv 0.41 to 169 mV
+   * - ringamp_cmfb_reset_to_ground
+     - common-mode plates reset to ground instead of VCM
+     - int1_cm_fast
+     - cm_error_mv 16 to 460 mV
+   * - sinc3_counter_kept_on_ratio_change
+     - a ratio change leaves the sample counter running
+     - decimator_bench
+     - 14 failures
+
+The common-mode fault cannot be caught yet, because its row already fails at
+ff_hot and ss_cold without it; it stays on the open list until that row
+passes.
+
+10. Blocks
+==========
 
 The blocks other than the ring amplifier met these failures while being
 sized at tt.

@@ -273,6 +273,12 @@ default solver, while the reading it gives stays within the sinc3
 quantisation error of about 0.04 %FS, so a shift of a few hundredths of a
 percent between runs is expected in general.
 
+A whole CI run in a fresh clone (``.ci/run``, tests and ``signoff run``
+with every bench at its corners and samples, and the faults) took 2,415 s,
+40 minutes, of wall time on this machine's eight cores, with the configuration
+as committed except for the third-stage fault, which adds three short runs of
+settle_int1.
+
 Each bench's time limit is twice its clocks at 0.7 s per clock: 20 minutes
 for dc (776 clocks), 25 for ripple and sine (about 1,030), 15 for fullscale,
 10 for startup and the settle benches and 5 for power. The settle benches run

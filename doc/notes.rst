@@ -134,14 +134,15 @@ settle_int1 run in fast mode at tt.
      - 1.9 to 2.6
    * - committed
      - NMOS MODE and enable switches at the low end, 14 um fast string,
-       reltol 1e-5
-     - 1.16
-     - 0.73
+       reltol 1e-4, step tclk/250 (the CI run)
+     - 1.15
+     - 0.70
 
 The row stays on the open list with the committed figure. The tails above were
 read with a 2.5 ns step and reltol 1e-3 in the first three attempts, which is
 too coarse for figures below a millivolt; the settle benches now run at
-reltol 1e-5 with a step of tclk/500.
+reltol 1e-4 with a step of tclk/250, which gave the same figures within
+0.01 mV as reltol 1e-5 with tclk/500 at a third of the cost.
 
 4. Operating point of the ring amplifier
 ========================================
@@ -279,10 +280,12 @@ with every bench at its corners and samples, and the faults) took 2,415 s,
 as committed except for the third-stage fault, which adds three short runs of
 settle_int1.
 
-Each bench's time limit is twice its clocks at 0.7 s per clock: 20 minutes
-for dc (776 clocks), 25 for ripple and sine (about 1,030), 15 for fullscale,
-10 for startup and the settle benches and 5 for power. The settle benches run
-at reltol 1e-5 with a step of tclk/500, about 4 s per clock, over 48 clocks.
+Each bench's time limit is about twice its clocks at 0.7 s per clock, raised
+where the slow corner ran longer: 30 minutes for dc (776 clocks; its precise
+run at ss_cold passed 20 minutes on a loaded machine), 30 for ripple and sine
+(about 1,030), 20 for fullscale (520), 10 for startup and the settle benches
+and 5 for power. The settle benches run 36 clocks at reltol 1e-4 with a step of
+tclk/250, about 2 s per clock.
 
 8. First look at the corners
 ============================

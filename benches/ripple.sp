@@ -93,7 +93,7 @@ let uin  = v(inp_s) - v(inn_s)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata tran.txt v(clk) v(dout) ph1e uin v(mark)
+wrdata tran.txt v(clk) v(dout) ph1e uin v(mark) v(vdd)
 .endc
 
 .end

@@ -68,10 +68,11 @@ def _ramps(initial, centres, levels):
 # Record
 # ------------------------------------------------------------------------------
 
-def record(clocks, u_of_t, marks, decisions=None, period=PERIOD, vdd=VDD):
+def record(clocks, u_of_t, marks, decisions=None, period=PERIOD, vdd=VDD, ripple_of_t=None):
     """Columns of a synthetic tran.txt, with the held inputs and decisions.
 
-    u_of_t gives the input in units of full scale at any time (vectorised).
+    u_of_t gives the input in units of full scale at any time (vectorised),
+    and ripple_of_t, if given, what the vdd column adds to vdd in volts.
     Without decisions the ideal loop makes them from the held inputs.
     """
     n = np.arange(clocks)
@@ -98,6 +99,10 @@ def record(clocks, u_of_t, marks, decisions=None, period=PERIOD, vdd=VDD):
                            np.arange(0.0, end, period / UIN_POINTS), [end]))
     grid = np.unique(grid[grid <= end])
 
+    supply = np.full_like(grid, vdd)
+    if ripple_of_t is not None:
+        supply += np.asarray(ripple_of_t(grid), dtype=float)
+
     return {
         "time": grid,
         "clk":  np.interp(grid, clk_t, clk_v),
@@ -105,6 +110,7 @@ def record(clocks, u_of_t, marks, decisions=None, period=PERIOD, vdd=VDD):
         "ph1e": np.interp(grid, ph1e_t, ph1e_v),
         "uin":  FULL_SCALE_V * np.asarray(u_of_t(grid), dtype=float),
         "mark": np.interp(grid, mark_t, mark_v),
+        "vdd":  supply,
         "held": held,
         "decisions": decisions,
     }
@@ -128,6 +134,16 @@ def steps(marks, levels, before=0.0):
     marks = np.asarray(marks, dtype=float)
     levels = np.asarray([before] + list(levels), dtype=float)
     return lambda t: levels[np.searchsorted(marks, t, side="right")]
+
+
+def square(start, end, amplitude, period):
+    """Square wave of the given peak-to-peak between start and end, zero elsewhere."""
+    def wave(t):
+        t = np.asarray(t, dtype=float)
+        phase = np.mod((t - start) / period, 1.0)
+        inside = (t >= start) & (t < end)
+        return np.where(inside, np.where(phase < 0.5, amplitude / 2, -amplitude / 2), 0.0)
+    return wave
 
 
 def sine(start, amplitude, frequency):

@@ -7,6 +7,7 @@ import argparse
 import os
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,7 @@ RTL    = ROOT / "rtl" / "sinc3.sv"
 READER = ROOT / "tb" / "sinc3_reader.sv"
 
 COLUMNS        = ("time", "clk", "dout", "ph1e", "uin", "mark")
+SUPPLY_COLUMN  = "vdd"
 FULL_SCALE_V   = 0.9
 RATIO          = 64
 READING_CLOCKS = 256
@@ -26,8 +28,12 @@ MIN_ROWS       = 10
 MARK_LEVEL     = 0.5
 MARK_BAND      = 0.2
 EDGE_BAND      = 0.2
+LEVEL_BAND     = 1e-4
+RIPPLE_MIN_V   = 0.05
 
 SEGMENTS = {"dc": 3, "fullscale": 2, "ripple": 4, "sine": 1}
+
+Segment = namedtuple("Segment", "index level value swing")
 
 
 class ReadoutError(Exception):
@@ -45,7 +51,7 @@ def _column_name(name):
     return name
 
 
-def load_tran(path):
+def load_tran(path, columns=COLUMNS):
     """Columns of a wrdata file (single scale, with names) as arrays."""
     path = Path(path)
     if not path.is_file():
@@ -59,7 +65,7 @@ def load_tran(path):
     for name in set(names):
         if names.count(name) > 1:
             raise ReadoutError(f"{path}: column {name} appears {names.count(name)} times")
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise ReadoutError(f"{path}: missing column {', '.join(missing)} "
                            f"(header has {' '.join(names)})")
@@ -82,7 +88,7 @@ def load_tran(path):
     if len(rows) < MIN_ROWS:
         raise ReadoutError(f"{path}: {len(rows)} rows, at least {MIN_ROWS} needed")
     data = np.array(rows)
-    trace = {name: data[:, names.index(name)] for name in COLUMNS}
+    trace = {name: data[:, names.index(name)] for name in columns}
     if np.any(np.diff(trace["time"]) < 0):
         raise ReadoutError(f"{path}: time goes backwards")
     return trace
@@ -236,23 +242,125 @@ def reading(bits, run_dir, tag="reading"):
 
 
 # ------------------------------------------------------------------------------
-# Figures
+# Segments
 # ------------------------------------------------------------------------------
 
 def _quiet(line):
     pass
 
 
-def segment_readings(trace, count, run_dir, mode, report=_quiet):
+def window(time, value, start, end):
+    """Samples of value inside [start, end], both ends interpolated."""
+    inside = (time > start) & (time < end)
+    return np.concatenate(([np.interp(start, time, value)], value[inside],
+                           [np.interp(end, time, value)]))
+
+
+def input_level(trace, start, end, index):
+    """The segment's recorded input in units of full scale, held over its window."""
+    uin = window(trace["time"], trace["uin"], start, end) / FULL_SCALE_V
+    if np.ptp(uin) > LEVEL_BAND:
+        raise ReadoutError(f"segment {index}: input moves by {100 * np.ptp(uin):.4f} %FS "
+                           f"between {start * 1e6:.4f} and {end * 1e6:.4f} us, "
+                           f"so no single level is read")
+    level = float(0.5 * (uin.max() + uin.min()))
+    if abs(level) > 1:
+        raise ReadoutError(f"segment {index}: input {level:+.4f} FS is beyond full scale")
+    return level
+
+
+def read_segments(trace, count, run_dir, mode, report=_quiet):
+    """Input level, reading and supply swing of each segment, in record order.
+
+    A segment's window runs from its first to its 256th rising CLK edge and
+    holds every input sample behind the bits that its reading weighs.
+    """
     starts = segment_starts(trace, count)
     edges, bits = clock_edges(trace)
-    values = []
+    segments = []
     for index in range(count):
-        _, segment = segment_bits(edges, bits, starts, index, READING_CLOCKS)
+        inside, segment = segment_bits(edges, bits, starts, index, READING_CLOCKS)
+        first, last = edges[inside[0]], edges[inside[-1]]
+        level = input_level(trace, first, last, index)
         value = reading(segment, run_dir, f"readout_{mode}_{index}")
-        report(f"segment {index} at {starts[index] * 1e6:.4f} us reads {value:+.6f} FS")
-        values.append(value)
-    return values
+        swing = None
+        line = (f"segment {index} at {starts[index] * 1e6:.4f} us: "
+                f"input {level:+.6f} FS, reads {value:+.6f} FS")
+        if SUPPLY_COLUMN in trace:
+            swing = float(np.ptp(window(trace["time"], trace[SUPPLY_COLUMN], first, last)))
+            line += f", supply swings {1000 * swing:.1f} mV"
+        report(line)
+        segments.append(Segment(index, level, value, swing))
+    return segments
+
+
+def segment_readings(trace, count, run_dir, mode, report=_quiet):
+    """Reading of each segment, in record order."""
+    return [segment.value for segment in read_segments(trace, count, run_dir, mode, report)]
+
+
+def _levels(segments):
+    return ", ".join(f"{segment.level:+.4f}" for segment in segments) + " FS"
+
+
+def _by_sign(segments, what):
+    """The one segment above zero input and the one below it."""
+    positive = [segment for segment in segments if segment.level > LEVEL_BAND]
+    negative = [segment for segment in segments if segment.level < -LEVEL_BAND]
+    if len(positive) != 1 or len(negative) != 1 or len(segments) != 2:
+        raise ReadoutError(f"{what} need one positive and one negative input, "
+                           f"the record holds {_levels(segments)}")
+    return positive[0], negative[0]
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def dc_figures(segments):
+    """Zero-input reading, and each error after subtracting it."""
+    zero = [segment for segment in segments if abs(segment.level) <= LEVEL_BAND]
+    if len(zero) != 1:
+        raise ReadoutError(f"dc needs exactly one segment at zero input, "
+                           f"the record holds {_levels(segments)}")
+    others = [segment for segment in segments if segment is not zero[0]]
+    positive, negative = _by_sign(others, "dc segments off zero")
+    offset = zero[0].value
+    return {"zero_pct":      100 * offset,
+            "error_pos_pct": 100 * abs(positive.value - offset - positive.level),
+            "error_neg_pct": 100 * abs(negative.value - offset - negative.level)}
+
+
+def fullscale_figures(segments):
+    """Worse error of the two segments, no offset removed."""
+    positive, negative = _by_sign(segments, "fullscale segments")
+    return {"error_pct": 100 * max(abs(positive.value - positive.level),
+                                   abs(negative.value - negative.level))}
+
+
+def ripple_figures(segments):
+    """Shift of each rippled reading from the ripple-free one at its input."""
+    quiet = [segment for segment in segments if segment.swing < RIPPLE_MIN_V]
+    rippled = [segment for segment in segments if segment.swing >= RIPPLE_MIN_V]
+    if len(quiet) != 2:
+        swings = ", ".join(f"{1000 * segment.swing:.1f}" for segment in segments)
+        raise ReadoutError(f"ripple needs two ripple-free and two rippled segments "
+                           f"(supply swing {1000 * RIPPLE_MIN_V:.0f} mV or more), "
+                           f"the supply swings by {swings} mV")
+    free = _by_sign(quiet, "ripple-free segments")
+    hit = _by_sign(rippled, "rippled segments")
+
+    results = {}
+    for name, reference, segment in zip(("shift_pos_pct", "shift_neg_pct"), free, hit):
+        if abs(segment.level - reference.level) > LEVEL_BAND:
+            raise ReadoutError(f"rippled segment {segment.index} at {segment.level:+.4f} FS "
+                               f"has no ripple-free reading at its input (segment "
+                               f"{reference.index} is at {reference.level:+.4f} FS)")
+        results[name] = 100 * abs(segment.value - reference.value)
+    return results
+
+
+FIGURES = {"dc": dc_figures, "fullscale": fullscale_figures, "ripple": ripple_figures}
 
 
 def sine_error(trace, run_dir, shift=0, report=_quiet):
@@ -292,20 +400,14 @@ def figures(mode, tran_path, run_dir, report=_quiet):
     """Figures of one mode, in %FS, by name."""
     if mode not in SEGMENTS:
         raise ReadoutError(f"unknown mode {mode}")
-    trace = load_tran(tran_path)
+    columns = COLUMNS + ((SUPPLY_COLUMN,) if mode == "ripple" else ())
+    trace = load_tran(tran_path, columns)
 
     if mode == "sine":
         return {"max_error_pct": 100 * sine_error(trace, run_dir, report=report)}
 
-    r = segment_readings(trace, SEGMENTS[mode], run_dir, mode, report)
-    if mode == "dc":
-        return {"zero_pct":      100 * r[0],
-                "error_pos_pct": 100 * abs(r[1] - r[0] - 0.25),
-                "error_neg_pct": 100 * abs(r[2] - r[0] + 0.5)}
-    if mode == "fullscale":
-        return {"error_pct": 100 * max(abs(r[0] - 0.75), abs(r[1] + 0.75))}
-    return {"shift_pos_pct": 100 * abs(r[2] - r[0]),
-            "shift_neg_pct": 100 * abs(r[3] - r[1])}
+    segments = read_segments(trace, SEGMENTS[mode], run_dir, mode, report)
+    return FIGURES[mode](segments)
 
 
 def main(argv=None):

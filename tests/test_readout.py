@@ -8,6 +8,7 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
@@ -23,6 +24,10 @@ KNOWN  = ROOT / "tests" / "cases" / "readout_known.txt"
 SETTLE  = 12
 SEGMENT = 264
 RATIO   = 64
+
+RIPPLE_PP     = 0.1
+RIPPLE_PERIOD = 800e-9
+RIPPLE_NAMES  = readout.COLUMNS + ("vdd",)
 
 
 # ------------------------------------------------------------------------------
@@ -43,9 +48,12 @@ def independent_word(bits, rate=RATIO):
     return int(x[4 * rate - 1])
 
 
-def segments_record(segments, settle=SETTLE, length=SEGMENT, **options):
+def segments_record(segments, levels=None, rippled=(), settle=SETTLE, length=SEGMENT,
+                    **options):
     """Record whose segment i takes its bits from segments[i], mark in phase 2.
 
+    The input steps to levels[i] (zero if not given) at each mark, and the
+    supply carries a square ripple through the segments listed in rippled.
     The bits outside the segments alternate, so that a misplaced start
     changes the reading.
     """
@@ -56,9 +64,28 @@ def segments_record(segments, settle=SETTLE, length=SEGMENT, **options):
         start = settle + index * length
         marks.append(ideal_loop.mark_time(start))
         decisions[start:start + len(bits)] = bits
-    columns = ideal_loop.record(clocks, lambda t: np.zeros_like(t), marks,
-                                decisions=2 * np.asarray(decisions) - 1, **options)
+
+    levels = np.zeros(len(segments)) if levels is None else levels
+    ends = marks[1:] + [np.inf]
+    waves = [ideal_loop.square(marks[index], ends[index], RIPPLE_PP, RIPPLE_PERIOD)
+             for index in rippled]
+    columns = ideal_loop.record(clocks, ideal_loop.steps(marks, levels), marks,
+                                decisions=2 * np.asarray(decisions) - 1,
+                                ripple_of_t=lambda t: sum((wave(t) for wave in waves),
+                                                          np.zeros_like(t)),
+                                **options)
     return columns
+
+
+def pattern_segments(ones):
+    """Segments that repeat a 64-bit period holding each count of ones."""
+    return [np.tile(spread(count), 4) for count in ones]
+
+
+def parse_segment(field):
+    """Ones per period, input level and ripple of one field such as 42@+0.25~."""
+    ones, level = field.rstrip("~").split("@")
+    return int(ones), float(level), field.endswith("~")
 
 
 def run_cli(mode, run_dir, tran=None):
@@ -122,18 +149,21 @@ class KnownReadings(RunFolder):
         for line in KNOWN.read_text().splitlines():
             if line.strip() and not line.startswith("#"):
                 fields = line.split()
-                mode = fields[0]
-                ones = [int(field) for field in fields[1:] if "=" not in field]
+                segments = [parse_segment(field) for field in fields[1:] if "=" not in field]
                 expected = dict(field.split("=") for field in fields[1:] if "=" in field)
-                cases.append((mode, ones, {name: float(value) for name, value in expected.items()}))
-        self.assertGreaterEqual(len(cases), 8)
+                cases.append((fields[0], segments,
+                              {name: float(value) for name, value in expected.items()}))
+        self.assertGreaterEqual(len(cases), 20)
 
-        for number, (mode, ones, expected) in enumerate(cases):
+        for number, (mode, segments, expected) in enumerate(cases):
             with self.subTest(case=number, mode=mode):
-                segments = [np.tile(spread(count), 4) for count in ones]
+                ones, levels, ripple = zip(*segments)
+                rippled = [index for index, flag in enumerate(ripple) if flag]
                 run_dir = self.run_dir / f"case{number}"
                 run_dir.mkdir()
-                ideal_loop.write_tran(run_dir / "tran.txt", segments_record(segments))
+                columns = segments_record(pattern_segments(ones), levels, rippled)
+                names = RIPPLE_NAMES if mode == "ripple" else readout.COLUMNS
+                ideal_loop.write_tran(run_dir / "tran.txt", columns, names=names)
                 result, figures = run_cli(mode, run_dir)
                 self.assertEqual(result.returncode, 0, result.stderr)
                 self.assertEqual(set(figures), set(expected))
@@ -242,7 +272,7 @@ class ReferenceFilter(RunFolder):
 class BadRecords(RunFolder):
 
     def good_columns(self, segments=3):
-        return segments_record([np.tile(spread(32), 4)] * segments)
+        return segments_record([np.tile(spread(32), 4)] * segments, [0, 0.25, -0.5, 0][:segments])
 
     def assert_rejected(self, mode, path, message):
         with self.assertRaises(readout.ReadoutError) as caught:
@@ -294,6 +324,24 @@ class BadRecords(RunFolder):
         path = self.write(segments_record([np.tile(spread(32), 4)[:200]] * 3, length=200))
         self.assert_rejected("dc", path, "rising CLK edges")
 
+    def test_missing_input_column(self):
+        path = self.write(self.good_columns(), names=("time", "clk", "dout", "ph1e", "mark"))
+        self.assert_rejected("dc", path, "missing column uin")
+
+    def test_garbled_input(self):
+        path = self.write(self.good_columns())
+        lines = path.read_text().splitlines()
+        fields = lines[43].split()
+        fields[4] = fields[4] + "V"
+        lines[43] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+        self.assert_rejected("dc", path, "cannot parse")
+
+    def test_ripple_without_supply(self):
+        columns = segments_record(pattern_segments([40, 16, 41, 17]), [0.25, -0.5, 0.25, -0.5],
+                                  rippled=[2, 3])
+        self.assert_rejected("ripple", self.write(columns), "missing column vdd")
+
     def test_segment_count(self):
         path = self.write(self.good_columns(segments=4))
         self.assert_rejected("dc", path, "expected 3 segments")
@@ -310,6 +358,140 @@ class BadRecords(RunFolder):
                 figures = readout.figures("dc", path, self.run_dir)
                 self.assertAlmostEqual(figures["zero_pct"], 0.0, places=9)
                 self.assertAlmostEqual(figures["error_pos_pct"], 25.0, places=9)
+
+
+
+# ------------------------------------------------------------------------------
+# Expected readings from the recorded input
+# ------------------------------------------------------------------------------
+
+class InputLevels(RunFolder):
+
+    def figures(self, mode, columns):
+        names = RIPPLE_NAMES if mode == "ripple" else readout.COLUMNS
+        return readout.figures(mode, self.write(columns, names=names), self.run_dir)
+
+    # The ideal loop reads each level to within the sinc3 error, so every
+    # figure is small, while readings judged against the rows' own levels
+    # would be off by 10 %FS or more.
+    def test_ideal_loop_at_other_levels(self):
+        clocks = SETTLE + 3 * SEGMENT + 2
+        marks = [ideal_loop.mark_time(SETTLE + index * SEGMENT) for index in range(3)]
+        for levels in ((0, 0.4, -0.3), (-0.3, 0, 0.4), (0.4, -0.3, 0)):
+            with self.subTest(levels=levels):
+                columns = ideal_loop.record(clocks, ideal_loop.steps(marks, levels), marks)
+                figures = self.figures("dc", columns)
+                for name in ("error_pos_pct", "error_neg_pct"):
+                    self.assertLess(figures[name], 0.1, name)
+                self.assertLess(abs(figures["zero_pct"]), 0.1)
+
+        clocks = SETTLE + 2 * SEGMENT + 2
+        for levels in ((0.4, -0.3), (-0.3, 0.4)):
+            with self.subTest(levels=levels):
+                columns = ideal_loop.record(clocks, ideal_loop.steps(marks[:2], levels), marks[:2])
+                self.assertLess(self.figures("fullscale", columns)["error_pct"], 0.1)
+
+    # Each slip in the expected level moves a figure by 1 %FS or more, or
+    # stops the script.
+    def test_level_slips_are_caught(self):
+        records = {"dc": segments_record(pattern_segments([33, 46, 23]), [0, 0.4, -0.3]),
+                   "fullscale": segments_record(pattern_segments([45, 22]), [0.4, -0.3]),
+                   "ripple": segments_record(pattern_segments([45, 22, 47, 21]),
+                                             [0.4, -0.3, 0.4, -0.3], rippled=[2, 3])}
+        truth = {mode: self.figures(mode, columns) for mode, columns in records.items()}
+        self.assertAlmostEqual(truth["dc"]["error_pos_pct"], 0.625, places=9)
+        self.assertAlmostEqual(truth["dc"]["error_neg_pct"], 1.25, places=9)
+        self.assertAlmostEqual(truth["fullscale"]["error_pct"], 1.25, places=9)
+        self.assertAlmostEqual(truth["ripple"]["shift_pos_pct"], 6.25, places=9)
+
+        for scale in (2.0, 0.5, -1.0):
+            for mode in ("dc", "fullscale"):
+                with self.subTest(scale=scale, mode=mode):
+                    with mock.patch.object(readout, "FULL_SCALE_V",
+                                           readout.FULL_SCALE_V / scale):
+                        try:
+                            slipped = self.figures(mode, records[mode])
+                        except readout.ReadoutError:
+                            continue
+                    moved = max(abs(slipped[name] - truth[mode][name])
+                                for name in truth[mode] if name != "zero_pct")
+                    self.assertGreater(moved, 1.0)
+
+    # A rippled reading compared with the ripple-free one at the other input
+    # gives a shift near 70 %FS instead of 6.25 and 3.125.
+    def test_ripple_pairs_by_input(self):
+        columns = segments_record(pattern_segments([45, 22, 21, 47]), [0.4, -0.3, -0.3, 0.4],
+                                  rippled=[2, 3])
+        figures = self.figures("ripple", columns)
+        self.assertAlmostEqual(figures["shift_pos_pct"], 6.25, places=9)
+        self.assertAlmostEqual(figures["shift_neg_pct"], 3.125, places=9)
+
+
+class BadLevels(BadRecords):
+
+    def dc_columns(self, levels, **options):
+        return segments_record(pattern_segments([33, 46, 23]), levels, **options)
+
+    # Segment 1 opens at clock 276, so its window runs from the rising edge of
+    # clock 277 to that of clock 532. A 1 mV step inside it must stop the
+    # script; one after it changes nothing.
+    def test_input_moves_in_window(self):
+        columns = self.dc_columns([0, 0.4, -0.3])
+        time = columns["time"]
+        first = SETTLE + SEGMENT + 1
+        for start_clock, clocks, accepted in ((first, 255, False), (first + 254, 1, False),
+                                              (first - 1, 0.8, True), (first + 255, 8, True)):
+            with self.subTest(start_clock=start_clock):
+                moved = dict(columns)
+                start = ideal_loop.rise_time(start_clock) + 0.1 * ideal_loop.PERIOD
+                inside = (time > start) & (time < start + clocks * ideal_loop.PERIOD)
+                moved["uin"] = np.where(inside, columns["uin"] + 0.001, columns["uin"])
+                path = self.write(moved)
+                if accepted:
+                    figures = readout.figures("dc", path, self.run_dir)
+                    self.assertAlmostEqual(figures["error_pos_pct"], 0.625, places=9)
+                else:
+                    self.assert_rejected("dc", path, "segment 1: input moves by")
+
+    def test_zero_segment_off_zero(self):
+        for levels in ((0.01, 0.4, -0.3), (0, 0, -0.3)):
+            with self.subTest(levels=levels):
+                path = self.write(self.dc_columns(list(levels)))
+                self.assert_rejected("dc", path, "exactly one segment at zero input")
+
+    def test_signs_that_do_not_fit(self):
+        for levels in ((0, 0.4, 0.3), (0, -0.4, -0.3)):
+            with self.subTest(levels=levels):
+                path = self.write(self.dc_columns(list(levels)))
+                self.assert_rejected("dc", path, "need one positive and one negative")
+        for levels in ((0.4, 0.3), (-0.4, -0.3), (0.4, 0)):
+            with self.subTest(levels=levels):
+                path = self.write(segments_record(pattern_segments([45, 22]), list(levels)))
+                self.assert_rejected("fullscale", path, "need one positive and one negative")
+
+    def test_input_beyond_full_scale(self):
+        path = self.write(segments_record(pattern_segments([60, 22]), [1.2, -0.3]))
+        self.assert_rejected("fullscale", path, "beyond full scale")
+
+    def test_ripple_pair_mismatch(self):
+        columns = segments_record(pattern_segments([45, 22, 47, 21]), [0.4, -0.3, 0.35, -0.3],
+                                  rippled=[2, 3])
+        path = self.write(columns, names=RIPPLE_NAMES)
+        self.assert_rejected("ripple", path, "no ripple-free reading at its input")
+
+    def test_ripple_missing_or_everywhere(self):
+        for rippled in ((), (3,), (1, 2, 3), (0, 1, 2, 3)):
+            with self.subTest(rippled=rippled):
+                columns = segments_record(pattern_segments([45, 22, 47, 21]),
+                                          [0.4, -0.3, 0.4, -0.3], rippled=rippled)
+                path = self.write(columns, names=RIPPLE_NAMES)
+                self.assert_rejected("ripple", path, "two ripple-free and two rippled")
+
+    def test_ripple_signs_that_do_not_fit(self):
+        columns = segments_record(pattern_segments([45, 22, 47, 21]), [0.4, 0.3, 0.4, 0.3],
+                                  rippled=[2, 3])
+        path = self.write(columns, names=RIPPLE_NAMES)
+        self.assert_rejected("ripple", path, "need one positive and one negative")
 
 
 if __name__ == "__main__":

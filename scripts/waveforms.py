@@ -25,6 +25,9 @@ BOTH_SIGNS_STEP = 0.3
 
 SAMPLE_LEAD     = 1e-9
 FINAL_SPAN      = 0.1
+PERIOD_SPREAD   = 0.05
+RAMP_START      = 0.05
+PIN_MARGIN      = 0.1
 CM_BAND         = 0.05
 DIFF_BAND       = 0.7
 SUPPLY_FRACTION = 0.95
@@ -210,8 +213,28 @@ def settle_figures(trace, skip=WARM_UP_PHASES, both_signs=False):
 # Start-up
 # ------------------------------------------------------------------------------
 
+def bench_check(trace):
+    """Fail unless the record opens at the supply ramp and no pin leads the supply."""
+    time, vdd = trace["time"], trace["vdd"]
+    if vdd[0] > RAMP_START * vdd[-1]:
+        raise WaveformError(f"the supply opens at {vdd[0]:.3f} V, so the record does not "
+                            f"start with the supply ramp")
+    for name in ("clk", "vcm"):
+        above = trace[name] - vdd
+        worst = int(np.argmax(above))
+        if above[worst] > PIN_MARGIN:
+            raise WaveformError(f"{name} stands {1000 * above[worst]:.0f} mV above the supply "
+                                f"at {time[worst] * 1e6:.4f} us, so the bench drives it from "
+                                f"outside the supply")
+
+
 def clock_samples(trace):
-    """Instants 1 ns before each rising clk edge, clock 1 first."""
+    """Instants 1 ns before each rising clk edge since the record opened, clock 1 first.
+
+    Edges are found against the clock's final level. The pulses ahead of the
+    first one found, which a clock driven from the ramping supply keeps under
+    half that level, still count: they are placed whole periods before it.
+    """
     time, clk = trace["time"], trace["clk"]
 
     # The clock's level comes from the end of the record, where the supply
@@ -222,13 +245,22 @@ def clock_samples(trace):
         raise WaveformError("clk does not toggle in the last "
                             f"{100 * FINAL_SPAN:.0f} % of the record")
     edges = crossings(time, clk, high / 2, True, EDGE_BAND * high)
-    if len(edges) == 0:
-        raise WaveformError("clk has no rising edge")
+    if len(edges) < 2:
+        raise WaveformError(f"clk has {len(edges)} rising edges, at least 2 needed")
+
+    periods = np.diff(edges)
+    period = float(np.median(periods))
+    if np.any(np.abs(periods - period) > PERIOD_SPREAD * period):
+        raise WaveformError(f"clk periods run from {periods.min() * 1e9:.2f} to "
+                            f"{periods.max() * 1e9:.2f} ns, so its clocks cannot be counted")
+    before = int(np.floor((edges[0] - time[0] - SAMPLE_LEAD) / period))
+    edges = np.concatenate((edges[0] - period * np.arange(before, 0, -1), edges))
     return edges - SAMPLE_LEAD
 
 
 def startup_figures(trace):
     """First clock from which every sample is in band, and final CM errors."""
+    bench_check(trace)
     time = trace["time"]
     instants = clock_samples(trace)
     sample = {name: np.interp(instants, time, trace[name]) for name in STARTUP_COLUMNS[2:]}

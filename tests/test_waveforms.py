@@ -144,22 +144,26 @@ def per_clock(value, clocks):
 
 
 def startup_record(clocks, cm1=0.01, cm2=-0.01, diff1=0.2, diff2=-0.2,
-                   supply=SUPPLY, ramp=RAMP, clock_follows_supply=False, kick=0.0):
+                   supply=SUPPLY, ramp=RAMP, follows_supply=True, kick=0.0, phase=0.5,
+                   opening=0.0):
     """Columns whose values at the sample of clock n are item n - 1 of each.
 
-    Clock n rises at (n - 0.5) CLOCK, and every output changes only at the
+    Clock n rises at (n - phase) CLOCK, and every output changes only at the
     falling clock edges, far from the samples 1 ns before the rising ones.
-    A kick adds to the first common mode from 0.5 ns before each rising edge
-    to 3 ns after it.
+    The clock's high level and VCM ramp with the supply, as from a physical
+    bench, unless follows_supply is false; the supply opens at opening
+    volts. A kick adds to the first common mode from 0.5 ns before each
+    rising edge to 3 ns after it.
     """
     n = np.arange(1, clocks + 1)
-    rises, falls = (n - 0.5) * CLOCK, n * CLOCK
+    rises, falls = (n - phase) * CLOCK, (n - phase + 0.5) * CLOCK
     stop = clocks * CLOCK - 5e-9
-    supply_at = lambda t: np.interp(t, [0.0, ramp], [0.0, supply])
+    supply_at = lambda t: np.interp(t, [0.0, ramp], [opening, supply])
+    share_at = (lambda t: supply_at(t) / supply) if follows_supply else np.ones_like
 
-    high = supply_at(rises) if clock_follows_supply else np.full(clocks, supply)
     clock_t, clock_v = ramps(0.0, np.ravel(np.column_stack((rises, falls))),
-                             np.ravel(np.column_stack((high, np.zeros(clocks)))))
+                             np.ravel(np.column_stack((supply * share_at(rises),
+                                                       np.zeros(clocks)))))
 
     values = {name: per_clock(value, clocks)
               for name, value in (("cm1", cm1), ("cm2", cm2), ("diff1", diff1), ("diff2", diff2))}
@@ -172,15 +176,16 @@ def startup_record(clocks, cm1=0.01, cm2=-0.01, diff1=0.2, diff2=-0.2,
     wave = {name: np.interp(t, *ramps(value[0], changes, value[1:]))
             for name, value in values.items()}
     wave["cm1"] += np.interp(t, kick_t, kick_v)
+    vcm = VCM * share_at(t)
 
     return {"time": t,
             "clk":  np.interp(t, clock_t, clock_v),
             "vdd":  supply_at(t),
-            "y1p":  VCM + wave["cm1"] + wave["diff1"] / 2,
-            "y1n":  VCM + wave["cm1"] - wave["diff1"] / 2,
-            "y2p":  VCM + wave["cm2"] + wave["diff2"] / 2,
-            "y2n":  VCM + wave["cm2"] - wave["diff2"] / 2,
-            "vcm":  np.full_like(t, VCM)}
+            "y1p":  vcm + wave["cm1"] + wave["diff1"] / 2,
+            "y1n":  vcm + wave["cm1"] - wave["diff1"] / 2,
+            "y2p":  vcm + wave["cm2"] + wave["diff2"] / 2,
+            "y2n":  vcm + wave["cm2"] - wave["diff2"] / 2,
+            "vcm":  vcm}
 
 
 def bad_through(clock, bad, good, clocks):
@@ -448,11 +453,64 @@ class StartUp(RunFolder):
         self.assertAlmostEqual(figures["final_cm1_mv"], 7.0, places=4)
         self.assertAlmostEqual(figures["final_cm2_mv"], -3.0, places=4)
 
-    # While the supply ramps, a clock buffered from it stays under half its
-    # final level until clock 21, and those pulses are not clocks.
-    def test_clock_level_from_record_end(self):
-        figures = self.startup(80, clock_follows_supply=True)
-        self.assertEqual(figures["start_cycles"], SUPPLY_CLOCK - 20)
+    # While the supply ramps, the clock stays under half its final level until
+    # clock 21, and those pulses still count, so the clocks run from the
+    # start of the ramp whatever the clock's phase.
+    def test_clocks_counted_from_ramp(self):
+        clocks = 80
+        for phase in (0.5, 0.0, 0.9):
+            with self.subTest(phase=phase):
+                self.assertEqual(self.startup(clocks, phase=phase)["start_cycles"], SUPPLY_CLOCK)
+                figures = self.startup(clocks, phase=phase,
+                                       cm1=bad_through(52, 0.2, 0.01, clocks))
+                self.assertEqual(figures["start_cycles"], 53)
+
+    # The instants placed ahead of the first edge found fall where a clock at
+    # its full level from the start has its own edges.
+    def test_placed_clocks_match_full_level(self):
+        instants = {}
+        for follows in (True, False):
+            path = self.write(startup_record(80, follows_supply=follows), "startup.txt",
+                              STARTUP_NAMES)
+            trace = waveforms.load_record(path, waveforms.STARTUP_COLUMNS)
+            instants[follows] = waveforms.clock_samples(trace)
+        self.assertEqual(len(instants[True]), 80)
+        np.testing.assert_allclose(instants[False], (np.arange(1, 81) - 0.5) * CLOCK - 1e-9,
+                                   atol=1e-12)
+        np.testing.assert_allclose(instants[True], instants[False], atol=0.3e-9)
+
+    def test_uneven_clock(self):
+        columns = startup_record(80)
+        late = (columns["time"] > 30 * CLOCK) & (columns["time"] < 31 * CLOCK)
+        columns["clk"] = np.where(late, 0.0, columns["clk"])
+        path = self.write(columns, "startup.txt", STARTUP_NAMES)
+        with self.assertRaises(waveforms.WaveformError) as caught:
+            waveforms.figures("startup", path)
+        self.assertIn("clocks cannot be counted", str(caught.exception))
+
+    def test_record_after_ramp_start(self):
+        with self.assertRaises(waveforms.WaveformError) as caught:
+            self.startup(80, opening=0.2)
+        self.assertIn("does not start with the supply ramp", str(caught.exception))
+        self.assertEqual(self.startup(80, opening=0.05)["start_cycles"], SUPPLY_CLOCK)
+
+    # A clock and VCM at their final levels from the first instant stand far
+    # above the ramping supply.
+    def test_pins_above_supply(self):
+        for name in ("clk", "vcm"):
+            with self.subTest(name=name):
+                columns = startup_record(80, follows_supply=False)
+                physical = startup_record(80)
+                other = "vcm" if name == "clk" else "clk"
+                columns[other] = physical[other]
+                if name == "clk":
+                    for output in ("y1p", "y1n", "y2p", "y2n"):
+                        columns[output] = physical[output]
+                path = self.write(columns, "startup.txt", STARTUP_NAMES)
+                with self.assertRaises(waveforms.WaveformError) as caught:
+                    waveforms.figures("startup", path)
+                self.assertIn(f"{name} stands", str(caught.exception))
+                self.assertIn("above the supply", str(caught.exception))
 
     def test_never_settled(self):
         clocks = 80

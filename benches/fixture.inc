@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------
 * fixture.inc  --  Bench references, clock, mode and output load
 * ------------------------------------------------------------------------------
-* Every deck includes this after defining tclk; the supply and the inputs are
-* the deck's own.
+* Every deck but the startup bench includes this after defining tclk; the
+* supply and the inputs are the deck's own. The startup bench ramps its own
+* copies of these sources with the supply.
 
 * references and common mode through 50 Ohm
 Vrefp  refp_s 0    {vrefp}

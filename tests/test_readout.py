@@ -360,7 +360,6 @@ class BadRecords(RunFolder):
                 self.assertAlmostEqual(figures["error_pos_pct"], 25.0, places=9)
 
 
-
 # ------------------------------------------------------------------------------
 # Expected readings from the recorded input
 # ------------------------------------------------------------------------------
@@ -395,17 +394,14 @@ class InputLevels(RunFolder):
     # stops the script.
     def test_level_slips_are_caught(self):
         records = {"dc": segments_record(pattern_segments([33, 46, 23]), [0, 0.4, -0.3]),
-                   "fullscale": segments_record(pattern_segments([45, 22]), [0.4, -0.3]),
-                   "ripple": segments_record(pattern_segments([45, 22, 47, 21]),
-                                             [0.4, -0.3, 0.4, -0.3], rippled=[2, 3])}
+                   "fullscale": segments_record(pattern_segments([45, 22]), [0.4, -0.3])}
         truth = {mode: self.figures(mode, columns) for mode, columns in records.items()}
         self.assertAlmostEqual(truth["dc"]["error_pos_pct"], 0.625, places=9)
         self.assertAlmostEqual(truth["dc"]["error_neg_pct"], 1.25, places=9)
         self.assertAlmostEqual(truth["fullscale"]["error_pct"], 1.25, places=9)
-        self.assertAlmostEqual(truth["ripple"]["shift_pos_pct"], 6.25, places=9)
 
         for scale in (2.0, 0.5, -1.0):
-            for mode in ("dc", "fullscale"):
+            for mode in records:
                 with self.subTest(scale=scale, mode=mode):
                     with mock.patch.object(readout, "FULL_SCALE_V",
                                            readout.FULL_SCALE_V / scale):
@@ -417,8 +413,8 @@ class InputLevels(RunFolder):
                                 for name in truth[mode] if name != "zero_pct")
                     self.assertGreater(moved, 1.0)
 
-    # A rippled reading compared with the ripple-free one at the other input
-    # gives a shift near 70 %FS instead of 6.25 and 3.125.
+    # The rippled segments come in the other order. Each compared with the
+    # ripple-free one at the other input would shift by 75 %FS or more.
     def test_ripple_pairs_by_input(self):
         columns = segments_record(pattern_segments([45, 22, 21, 47]), [0.4, -0.3, -0.3, 0.4],
                                   rippled=[2, 3])

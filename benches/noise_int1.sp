@@ -24,6 +24,7 @@ Vsup   vdd 0 {vdd}
 Vcm    vcm 0 {vcm}
 Vref   ref 0 {vcm} ac 1
 Vmode  mode 0 {mode*vdd}
+Vmodeb modeb 0 {vdd - mode*vdd}
 Vaz    az  0 0
 Vazb   azb 0 {vdd}
 Ven    en  0 {vdd}
@@ -35,7 +36,7 @@ XCsp   topp botp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 Rtp    topp sump 1k  noisy=0
 XCip   sump y1p  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCcp   sump vcm  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-Xhp    sump gp y1p az azb en enb mode vdd 0 ringamp_half
+Xhp    sump gp y1p az azb en enb mode modeb vdd 0 ringamp_half
 Lp     y1p gp 1e9
 XC2p   y1p vcm   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Cwp    y1p 0 70f
@@ -46,7 +47,7 @@ XCsn   topn botn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 Rtn    topn sumn 1k  noisy=0
 XCin   sumn y1n  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCcn   sumn vcm  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-Xhn    sumn gn y1n az azb en enb mode vdd 0 ringamp_half
+Xhn    sumn gn y1n az azb en enb mode modeb vdd 0 ringamp_half
 Ln     y1n gn 1e9
 XC2n   y1n vcm   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Cwn    y1n 0 70f

@@ -9,15 +9,15 @@
 * Sequence
 * ==============================================================================
 * The amplifier auto-zeroes with both inputs at VCM, is enabled, and then each
-* summing node is swept slowly through 20 mV while the outputs are held at VCM.
+* summing node is swept slowly through 50 mV while the outputs are held at VCM.
 * The third-stage currents of each half are read along the sweep.
 .param mode  = 0
 .param taz   = 100n
 .param ten   = 102n
 .param tsw   = 300n
-.param tramp = 600n
+.param tramp = 1200n
 .param tstop = {tsw + tramp}
-.param sweep = 20m
+.param sweep = 50m
 .csparam vhalf = {vdd/2}
 
 Vsup   vsup_s 0 {vdd}
@@ -42,18 +42,18 @@ Vinp   inp 0 PWL(0 {vcm} {tsw} {vcm-sweep/2} {tstop} {vcm+sweep/2})
 Voutp  outp 0 {vcm}
 Voutn  outn 0 {vcm}
 
-Xdut   inp inn outp outn vcm az azb en enb mode vdd 0 ringamp wcm=6.92
+Xdut   inp inn outp outn vcm az azb en enb mode vdd 0 ringamp
 
 .tran 0.2n {tstop}
 
 .control
-save v(inn) v(inp) @m.xdut.xhalfp.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xhalfp.xm3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xhalfn.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xhalfn.xm3p.msky130_fd_pr__pfet_01v8[id]
+save v(inn) v(inp) @m.xdut.xhalfp.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xhalfp.xm3p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xhalfn.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xhalfn.xm3p.msky130_fd_pr__pfet_01v8_lvt[id]
 run
 let tsw = 300n
 let inp_n = abs(@m.xdut.xhalfp.xm3n.msky130_fd_pr__nfet_01v8[id])
-let inp_p = abs(@m.xdut.xhalfp.xm3p.msky130_fd_pr__pfet_01v8[id])
+let inp_p = abs(@m.xdut.xhalfp.xm3p.msky130_fd_pr__pfet_01v8_lvt[id])
 let inn_n = abs(@m.xdut.xhalfn.xm3n.msky130_fd_pr__nfet_01v8[id])
-let inn_p = abs(@m.xdut.xhalfn.xm3p.msky130_fd_pr__pfet_01v8[id])
+let inn_p = abs(@m.xdut.xhalfn.xm3p.msky130_fd_pr__pfet_01v8_lvt[id])
 let dp = inp_n - inp_p
 let dn = inn_n - inn_p
 

@@ -32,9 +32,9 @@ XCin   sumn y1n       sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * ring amplifier
 * The summing node of the P side goes to the inverting input, so that Ci1
-* closes the loop from inn to outp. Ccm is 100 fF, a 10 % correction of the
-* output common mode per clock.
-Xamp   sumn sump y1p y1n vcm ph1e ph1eb ph2 ph2b mode vdd vss ringamp wcm=6.92
+* closes the loop from inn to outp. The cell's 100 fF Ccm removes about 9 %
+* of the output common-mode error per clock here.
+Xamp   sumn sump y1p y1n vcm ph1e ph1eb ph2 ph2b mode vdd vss ringamp
 
 * wire and bottom-plate estimates
 Cwbp   botp vss 25f

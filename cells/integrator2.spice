@@ -21,7 +21,7 @@ Xtcp   topp vcm  ph2e ph2eb vdd vss switch_tg wn=1.0 wp=2.0
 Xtsp   topp sump ph1e ph1eb vdd vss switch_tg wn=1.0 wp=2.0                 $ ends the charge transfer
 Xsump  sump vcm  ph2e ph2eb vdd vss switch_tg wn=1.0 wp=2.0                 $ virtual ground at VCM for the auto-zero
 XCip   sump y2p       sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85             $ Ci2 200 fF
-XClp   y2p  vss       sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0             $ CL2 0.4 pF, beta/CL near the first loop's
+XClp   y2p  vss       sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5             $ CL2 0.6 pF, damps the second loop with 100 fF Ccm
 
 * N side
 Xsyn   y1n  s2n  ph2  ph2b  vdd vss switch_tg wn=1.0 wp=2.0
@@ -34,7 +34,7 @@ Xtcn   topn vcm  ph2e ph2eb vdd vss switch_tg wn=1.0 wp=2.0
 Xtsn   topn sumn ph1e ph1eb vdd vss switch_tg wn=1.0 wp=2.0
 Xsumn  sumn vcm  ph2e ph2eb vdd vss switch_tg wn=1.0 wp=2.0
 XCin   sumn y2n       sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCln   y2n  vss       sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
+XCln   y2n  vss       sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 
 * bottom plates of Cs2 joined in phase 1
 * Joining them, rather than taking each to VCM, passes the differential charge
@@ -42,9 +42,10 @@ XCln   y2n  vss       sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
 Xscm   s2p  s2n  ph1  ph1b  vdd vss switch_tg wn=1.0 wp=2.0
 
 * ring amplifier
-* Enabled from the fall of phase 2 to its next rise, auto-zeroed on ph2e. Ccm
-* is 50 fF, a third of the output common-mode error per clock.
-Xamp   sumn sump y2p y2n vcm ph2e ph2eb ph2b ph2 mode vdd vss ringamp wcm=4.92
+* Enabled from the fall of phase 2 to its next rise, auto-zeroed on ph2e.
+* Against Ci2 the cell's 100 fF Ccm halves the output common-mode error
+* every clock.
+Xamp   sumn sump y2p y2n vcm ph2e ph2eb ph2b ph2 mode vdd vss ringamp
 
 * wire and bottom-plate estimates
 Cws2p  s2p  vss 5f

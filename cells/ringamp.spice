@@ -4,11 +4,11 @@
 * Each half inverts from its summing node to its output: inn drives outp and
 * inp drives outn, so an integrator closes its loop from inn to outp.
 
-.subckt ringamp inp inn outp outn vcm az azb en enb mode vdd vss wcm=3.39 rla=6 rlb=14
+.subckt ringamp inp inn outp outn vcm az azb en enb mode vdd vss
 
 * halves
-Xhalfp inn gp outp az azb en enb modeb vdd vss ringamp_half rla={rla} rlb={rlb}
-Xhalfn inp gn outn az azb en enb modeb vdd vss ringamp_half rla={rla} rlb={rlb}
+Xhalfp inn gp outp az azb en enb mode modeb vdd vss ringamp_half
+Xhalfn inp gn outn az azb en enb mode modeb vdd vss ringamp_half
 
 * mode select, high in fast mode
 XMmn  modeb mode vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -19,19 +19,27 @@ XMmp  modeb mode vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.
 * differential charge cancels. The plates rest on VCM while the first stages
 * auto-zero and move to the outputs when the amplifier is enabled, which puts
 * 2 Ccm times the output common-mode error on each summing node every clock.
-* wcm is the side of one Ccm (3.39 um gives a 25 fF unit).
-XCcpp inn   cpp  sky130_fd_pr__cap_mim_m3_1 w={wcm} l={wcm}
-XCcpn inn   cpn  sky130_fd_pr__cap_mim_m3_1 w={wcm} l={wcm}
-XCcnp inp   cnp  sky130_fd_pr__cap_mim_m3_1 w={wcm} l={wcm}
-XCcnn inp   cnn  sky130_fd_pr__cap_mim_m3_1 w={wcm} l={wcm}
-XMspp cpp   enb  outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, its charge lands on the output
-XMspn cpn   enb  outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsnp cnp   enb  outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMsnn cnn   enb  outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMrpp cpp   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ low Vt passes 0.9 V
-XMrpn cpn   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMrnp cnp   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMrnn cnn   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Transmission gates pass the plates anywhere in the output range at ss_cold.
+XCcpp inn   cpp  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92                                          $ Ccm 100 fF, 10 % of a first-loop error per clock
+XCcpn inn   cpn  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCcnp inp   cnp  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCcnn inp   cnn  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XMspp cpp   en   outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, their charge lands on the outputs
+XMqpp cpp   enb  outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMspn cpn   en   outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMqpn cpn   enb  outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsnp cnp   en   outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMqnp cnp   enb  outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsnn cnn   en   outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMqnn cnn   enb  outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrpp cpp   az   vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 25 ns to reset 100 fF
+XMopp cpp   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrpn cpn   az   vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMopn cpn   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrnp cnp   az   vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMonp cnp   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrnn cnn   az   vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMonn cnn   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire estimates
 Cwop  outp  vss  8f
@@ -45,37 +53,50 @@ Cwmb  modeb vss  3f
 * ------------------------------------------------------------------------------
 * g is a port only so that benches can bias the first stage.
 
-.subckt ringamp_half x g out az azb en enb modeb vdd vss rla=6 rlb=14
+.subckt ringamp_half x g out az azb en enb mode modeb vdd vss
 
 * offset storage
 XCoff g   x    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                               $ 1 pF, kT/C 89 dB below the tone
+XMazn g   az   d1  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ zeroes 1 pF within the phase at ss_cold
+XMazp g   azb  d1  vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * first stage, auto-zeroed
-XM1n  d1  g    vss vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ about 30 uA at the trip point
-XM1p  d1  g    vdd vdd sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ trip point near mid-rail
-XMaz  g   azb  d1  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ small charge on 1 pF
+* Stages 1 and 2 share one device type, length and P/N ratio, so the trip
+* point that the auto-zero stores on Coff is also the second stage's, at
+* every corner. The low-threshold devices keep both stages in moderate
+* inversion at ss_cold, where 1.62 V leaves standard devices almost off.
+XM1n  d1  g    vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.2  ad=0.15 as=0.15 pd=1.58 ps=1.58   $ 32 uA at tt, both phases
+XM1p  d1  g    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * second stage with dead-zone string
-* The enable and MODE switches sit at the low end of the string, where an
-* NMOS has the most gate drive. With the string open the stage draws nothing,
-* and its own devices, both on at the auto-zeroed trip point, hold the third
-* stage off. The string drop sets the third stage's idle current.
-XM2p  bp  d1   vdd vdd sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30   $ about 35 uA, keeps the string node fast
-XRb   bp  ra   vss     sky130_fd_pr__res_high_po   w=0.35 l={rlb}                                   $ fast-mode string, about 14 kOhm
-XRa   ra  rb   vss     sky130_fd_pr__res_high_po   w=0.35 l={rla}                                   $ added in precise mode
-XMmd  ra  modeb rb vss sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ wider ones slow the string's low end
-XMen  rb  en   bn  vss sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2n  bn  d1   vss vss sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ balances M2p near the first stage's trip
+* With the string open the stage draws nothing, and its own devices, both on
+* at the auto-zeroed trip point, hold the third stage off. The string is
+* symmetric: an enable switch at each end, and a MODE switch across the extra
+* segment on each side, a PMOS where the string sits near VDD and an NMOS
+* where it sits near ground, so every switch has full gate drive.
+XM2p  bp  d1   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5  l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58   $ twice stage 1
+XMenp bp  enb  s1  vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ a few percent of the string at ss_cold
+XRbt  s1  s2   vss     sky130_fd_pr__res_high_po_0p35 l=7                                        $ fast string 14 um, about 15 kOhm
+XRat  s2  s3   vss     sky130_fd_pr__res_high_po_0p35 l=4                                        $ precise adds 8 um
+XMmdp s2  mode s3  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about a quarter of its segment at ss_cold
+XRab  s3  s4   vss     sky130_fd_pr__res_high_po_0p35 l=4
+XMmdn s3  modeb s4 vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRbb  s4  s5   vss     sky130_fd_pr__res_high_po_0p35 l=7
+XMenn s5  en   bn  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2n  bn  d1   vss vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.2  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * third stage, subthreshold at rest
-XM3p  out bp   vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ small idle gm for phase margin
-XM3n  out bn   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ still slews 0.4 V in a few ns
+* A standard NMOS and a long low-threshold PMOS: the pair's threshold sum
+* leaves 0.3 V of string drop at ss_cold and still turns the PMOS off at
+* ff_hot, where a short low-threshold PMOS stays on at zero gate drive.
+XM3p  out bp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 200 uA of slew at ss_cold
+XM3n  out bn   vss vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * wire estimates
 Cwg   g   vss  1f
 Cwd1  d1  vss  1f
-Cwbp  bp  vss  1f
-Cwbn  bn  vss  1f
+Cwbp  bp  vss  2f
+Cwbn  bn  vss  2f
 Cwx   x   vss  20f
 
 .ends ringamp_half

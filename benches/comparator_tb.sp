@@ -1,105 +1,135 @@
-comparator_tb  --  decision time, sign check, kickback and power at 20 MHz
+comparator_tb -- decision time, decision before ph2, sign check, kickback and power
 * ------------------------------------------------------------------------------
 * comparator_tb.sp  --  comparator decision and power bench
 * ------------------------------------------------------------------------------
+
+.include ../cells/switch_tg.spice
+.include ../cells/ringamp.spice
 .include ../cells/comparator.spice
+.include ../cells/clockgen.spice
 .include ../cells/daclatch.spice
+.include ../cells/integrator1.spice
+.include ../cells/integrator2.spice
 
-.param vin=1m period=50n
-.csparam vdd_cs={vdd}
-.csparam period_cs={period}
+* ==============================================================================
+* Timing and inputs
+* ==============================================================================
+.param mode   = 0
+.param tclk   = {mode > 0.5 ? 200n : 50n}
+.param ncycle = 9
+.param tstop  = {ncycle*tclk}
+.param vin    = 1m
+.param vsmall = 30u
+.include fixture.inc
 
-* ------------------------------------------------------------------------------
+.csparam vdd_cs    = {vdd}
+.csparam period_cs = {tclk}
+.csparam vsmall_cs = {vsmall}
+.csparam tstop_cs  = {tstop}
+.csparam tsmall_cs = {5*tclk}
+
+* ==============================================================================
 * Supplies
-* ------------------------------------------------------------------------------
-* The comparator has its own supply so that power_uw excludes the clock driver.
+* ==============================================================================
+* The comparator has its own supply, so that power_uw holds nothing of the
+* clock generator or the loads.
 Vcomp    vsup_c  0       {vdd}
 Rcomp    vsup_c  vdd_c   1
-Vclkdrv  vsup_k  0       {vdd}
-Rclkdrv  vsup_k  vdd_k   1
+Vsup     vsup_s  0       {vdd}
+Rsup     vsup_s  VDD     1
 
-* ------------------------------------------------------------------------------
-* Clock: 0.5 ns source edges sharpened by a two-inverter driver to about 0.15 ns
-* ------------------------------------------------------------------------------
-Vclk     clk_src 0       pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
-Rclk     clk_src clk_a   50
-XKP1     clk_b   clk_a   vdd_k vdd_k  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
-XKN1     clk_b   clk_a   0     0      sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XKP2     clk     clk_b   vdd_k vdd_k  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
-XKN2     clk     clk_b   0     0      sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* ==============================================================================
+* Clocks from the clock generator, with the modulator as its load
+* ==============================================================================
+Xclk   CLK ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc VDD 0 clockgen
 
-* ------------------------------------------------------------------------------
-* Inputs: sign pattern + - + - + + - - through the integrator's output impedance
-* ------------------------------------------------------------------------------
-* The differential input changes 5 ns into each reset phase.
-Vinp     src_p 0 pwl(0 {vcm+vin/2}
-+  55n {vcm+vin/2}  56n {vcm-vin/2}  105n {vcm-vin/2} 106n {vcm+vin/2}
-+ 155n {vcm+vin/2} 156n {vcm-vin/2}  205n {vcm-vin/2} 206n {vcm+vin/2}
-+ 305n {vcm+vin/2} 306n {vcm-vin/2})
-Vinn     src_n 0 pwl(0 {vcm-vin/2}
-+  55n {vcm-vin/2}  56n {vcm+vin/2}  105n {vcm+vin/2} 106n {vcm-vin/2}
-+ 155n {vcm-vin/2} 156n {vcm+vin/2}  205n {vcm+vin/2} 206n {vcm-vin/2}
-+ 305n {vcm-vin/2} 306n {vcm+vin/2})
-Rsp      src_p   inp     1k
-Rsn      src_n   inn     1k
-Csp      inp     0       0.5p
-Csn      inn     0       0.5p
+Vinp     inp_s 0 {vcm}
+Vinn     inn_s 0 {vcm}
+Rinp     inp_s INP 1k
+Rinn     inn_s INN 1k
+Xint1  INP INN VREFP VREFN VCM y1p y1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
++      sel1p sel1pb sel1n sel1nb MODE VDD 0 integrator1
+Xint2  y1p y1n VREFP VREFN VCM y2p y2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
++      sel2p sel2pb sel2n sel2nb MODE VDD 0 integrator2
 
-* ------------------------------------------------------------------------------
+* ==============================================================================
+* Comparator inputs: sign pattern + - + - + + - - through 1 kOhm and 0.5 pF
+* ==============================================================================
+* The differential input changes 5 ns into each phase 1, while the comparator
+* is in reset. The second run keeps the sign alternating, so that every
+* decision flips the outputs, at vsmall.
+.param sign0 = 1
+.param sign1 = -1
+.param sign2 = 1
+.param sign3 = -1
+.param sign4 = 1
+.param sign5 = 1
+.param sign6 = -1
+.param sign7 = -1
+Vcmpp    cmp_p 0 pwl(0 {vcm+sign0*vin/2}
++ {1*tclk+5n} {vcm+sign0*vin/2} {1*tclk+6n} {vcm+sign1*vin/2}
++ {2*tclk+5n} {vcm+sign1*vin/2} {2*tclk+6n} {vcm+sign2*vin/2}
++ {3*tclk+5n} {vcm+sign2*vin/2} {3*tclk+6n} {vcm+sign3*vin/2}
++ {4*tclk+5n} {vcm+sign3*vin/2} {4*tclk+6n} {vcm+sign4*vin/2}
++ {5*tclk+5n} {vcm+sign4*vin/2} {5*tclk+6n} {vcm+sign5*vin/2}
++ {6*tclk+5n} {vcm+sign5*vin/2} {6*tclk+6n} {vcm+sign6*vin/2}
++ {7*tclk+5n} {vcm+sign6*vin/2} {7*tclk+6n} {vcm+sign7*vin/2})
+Vcmpn    cmp_n 0 pwl(0 {vcm-sign0*vin/2}
++ {1*tclk+5n} {vcm-sign0*vin/2} {1*tclk+6n} {vcm-sign1*vin/2}
++ {2*tclk+5n} {vcm-sign1*vin/2} {2*tclk+6n} {vcm-sign2*vin/2}
++ {3*tclk+5n} {vcm-sign2*vin/2} {3*tclk+6n} {vcm-sign3*vin/2}
++ {4*tclk+5n} {vcm-sign3*vin/2} {4*tclk+6n} {vcm-sign4*vin/2}
++ {5*tclk+5n} {vcm-sign4*vin/2} {5*tclk+6n} {vcm-sign5*vin/2}
++ {6*tclk+5n} {vcm-sign5*vin/2} {6*tclk+6n} {vcm-sign6*vin/2}
++ {7*tclk+5n} {vcm-sign6*vin/2} {7*tclk+6n} {vcm-sign7*vin/2})
+Rsp      cmp_p   cin_p   1k
+Rsn      cmp_n   cin_n   1k
+Csp      cin_p   0       0.5p
+Csn      cin_n   0       0.5p
+
+* ==============================================================================
 * Device under test and its load
-* ------------------------------------------------------------------------------
-* The DAC latch is the real load. Its phases follow the comparator clock, with
-* ph1 falling just before and ph2 rising 1 ns after the clock edge.
-Xdut     inp inn clk outp outn vdd_c 0 comparator
+* ==============================================================================
+Xdut     cin_p cin_n phc outp outn vdd_c 0 comparator
+Xlat     outp outn ph1 ph2 DOUT sel1p sel1pb sel1n sel1nb sel2p sel2pb sel2n sel2nb
++        VDD 0 daclatch
 
-Vlatch   vsup_l  0       {vdd}
-Rlatch   vsup_l  vdd_l   1
-Vph1     ph1_src 0       pulse(0 {vdd} 0.5n 0.15n 0.15n 23.85n {period})
-Vph2     ph2_src 0       pulse(0 {vdd} 26n  0.15n 0.15n 23.85n {period})
-Rph1     ph1_src ph1     100
-Rph2     ph2_src ph2     100
-Xload    outp outn ph1 ph2 dout sel1p sel1pb sel1n sel1nb sel2p sel2pb sel2n sel2nb vdd_l 0 daclatch
-Cdout    dout    0  30f
-Csel1p   sel1p   0  15f
-Csel1pb  sel1pb  0  15f
-Csel1n   sel1n   0  15f
-Csel1nb  sel1nb  0  15f
-Csel2p   sel2p   0  5f
-Csel2pb  sel2pb  0  5f
-Csel2n   sel2n   0  5f
-Csel2nb  sel2nb  0  5f
-
-.ic v(outp)=0 v(outn)={vdd} v(xload.q)=0 v(xload.qb)={vdd}
+.ic v(outp)=0 v(outn)={vdd} v(xlat.q)=0 v(xlat.qb)={vdd}
+.ic v(y1p)={vcm} v(y1n)={vcm} v(y2p)={vcm} v(y2n)={vcm}
 
 .control
 set num_threads=1
-save v(clk) v(inp) v(inn) v(outp) v(outn) i(vcomp)
-tran 9p 430n
+save v(phc) v(ph1e) v(ph2) v(cin_p) v(cin_n) v(outp) v(outn) i(vcomp)
+tran 9p $&tstop_cs
 
 let half   = vdd_cs / 2
+let v10    = 0.1 * vdd_cs
+let v90    = 0.9 * vdd_cs
+let vsw    = 0.3
 let vdiff  = v(outp) - v(outn)
-let vindif = v(inp) - v(inn)
-let vincm  = (v(inp) + v(inn)) / 2
+let vindif = v(cin_p) - v(cin_n)
+let vincm  = (v(cin_p) + v(cin_n)) / 2
+compose pattern values 1 (-1) 1 (-1) 1 1 (-1) (-1)
 
-* Decision time, later of the two outputs, cycle 2 (+) and cycle 3 (-)
+* ------------------------------------------------------------------------------
+* Decision time at 1 mV, later output, cycle 2 (+) and cycle 3 (-)
+* ------------------------------------------------------------------------------
 let t2 = 2 * period_cs
 let t3 = 3 * period_cs
-meas tran tp_p trig v(clk) val=$&half rise=1 td=$&t2 targ v(outp) val=$&half rise=1 td=$&t2
-meas tran tp_n trig v(clk) val=$&half rise=1 td=$&t2 targ v(outn) val=$&half fall=1 td=$&t2
-meas tran tn_p trig v(clk) val=$&half rise=1 td=$&t3 targ v(outp) val=$&half fall=1 td=$&t3
-meas tran tn_n trig v(clk) val=$&half rise=1 td=$&t3 targ v(outn) val=$&half rise=1 td=$&t3
+meas tran tp_p trig v(phc) val=$&half rise=1 td=$&t2 targ v(outp) val=$&half rise=1 td=$&t2
+meas tran tp_n trig v(phc) val=$&half rise=1 td=$&t2 targ v(outn) val=$&half fall=1 td=$&t2
+meas tran tn_p trig v(phc) val=$&half rise=1 td=$&t3 targ v(outp) val=$&half fall=1 td=$&t3
+meas tran tn_n trig v(phc) val=$&half rise=1 td=$&t3 targ v(outn) val=$&half rise=1 td=$&t3
 let decision_pos = 1e9 * max(tp_p, tp_n)
 let decision_neg = 1e9 * max(tn_p, tn_n)
 let decision     = max(decision_pos, decision_neg)
 
-* Clock edge at the comparator, 10 to 90 %
-let v10 = 0.1 * vdd_cs
-let v90 = 0.9 * vdd_cs
-meas tran clk_rise trig v(clk) val=$&v10 rise=1 td=$&t2 targ v(clk) val=$&v90 rise=1 td=$&t2
+meas tran clk_rise trig v(phc) val=$&v10 rise=1 td=$&t2 targ v(phc) val=$&v90 rise=1 td=$&t2
 let clk_rise_ns = 1e9 * clk_rise
 
-* Sign check, late in evaluation and late in the following reset
-compose pattern values 1 (-1) 1 (-1) 1 1 (-1) (-1)
+* ------------------------------------------------------------------------------
+* Sign check, late in phase 2 and late in the following phase 1
+* ------------------------------------------------------------------------------
 let errors = 0
 foreach k 0 1 2 3 4 5 6 7
   let t_eval  = $k * period_cs + 0.9 * period_cs
@@ -114,21 +144,25 @@ foreach k 0 1 2 3 4 5 6 7
   end
 end
 
-* Kickback, input disturbance in the 2 ns after the clock edge
-let t2e = t2 + 0.5 * period_cs
-let t2k = t2e + 2n
-meas tran vin_before find vindif at=$&t2e
-meas tran vin_max max vindif from=$&t2e to=$&t2k
-meas tran vin_min min vindif from=$&t2e to=$&t2k
+* ------------------------------------------------------------------------------
+* Kickback, input disturbance in the 2 ns after phc rises
+* ------------------------------------------------------------------------------
+meas tran t_kick when v(phc)=$&half rise=1 td=$&t2
+let t_kick_end = t_kick + 2n
+meas tran vin_before find vindif at=$&t_kick
+meas tran vin_max max vindif from=$&t_kick to=$&t_kick_end
+meas tran vin_min min vindif from=$&t_kick to=$&t_kick_end
 let kickback = 1e3 * max(abs(vin_max - vin_before), abs(vin_min - vin_before))
-meas tran cm_before find vincm at=$&t2e
-meas tran cm_max max vincm from=$&t2e to=$&t2k
-meas tran cm_min min vincm from=$&t2e to=$&t2k
+meas tran cm_before find vincm at=$&t_kick
+meas tran cm_max max vincm from=$&t_kick to=$&t_kick_end
+meas tran cm_min min vincm from=$&t_kick to=$&t_kick_end
 let kickback_cm = 1e3 * max(abs(cm_max - cm_before), abs(cm_min - cm_before))
 
-* Power over cycles 1 to 6
+* ------------------------------------------------------------------------------
+* Power over cycles 1 to 7
+* ------------------------------------------------------------------------------
 let t_from = period_cs
-let t_to   = 7 * period_cs
+let t_to   = 8 * period_cs
 meas tran i_avg avg i(vcomp) from=$&t_from to=$&t_to
 let power = -1e6 * i_avg * vdd_cs
 
@@ -140,6 +174,66 @@ echo "wrong_decisions = $&errors"
 echo "kickback_mv = $&kickback"
 echo "kickback_cm_mv = $&kickback_cm"
 echo "power_uw = $&power"
+
+* ------------------------------------------------------------------------------
+* Small input: decision settled before ph2 closes its switches
+* ------------------------------------------------------------------------------
+* Settled means the comparator's outputs past 10 and 90 % of the supply, the
+* right way round, at the instant ph2 rises through the switch threshold.
+* The slack runs from the later output crossing to that instant. A decision
+* not made within its cycle counts from the end of the cycle, which gives a
+* slack of about minus half a period.
+alterparam sign5 = -1
+alterparam sign6 = 1
+alterparam vin = $&vsmall_cs
+reset
+tran 9p $&tsmall_cs
+
+let half  = vdd_cs / 2
+let v10   = 0.1 * vdd_cs
+let v90   = 0.9 * vdd_cs
+let vsw   = 0.3
+compose pattern values 1 (-1) 1 (-1) 1
+let late  = 0
+let slack = period_cs
+foreach k 1 2 3 4
+  let t_cycle = $k * period_cs
+  let t_next  = t_cycle + period_cs
+
+  * Presets that fail the check, since a failed measure keeps its value.
+  let t_clock = t_next
+  let t_close = t_cycle
+  let p_close = half
+  let n_close = half
+  meas tran t_clock when v(phc)=$&half rise=1 td=$&t_cycle
+  meas tran t_close when v(ph2)=$&vsw rise=1 td=$&t_cycle
+  meas tran p_close find v(outp) at=$&t_close
+  meas tran n_close find v(outn) at=$&t_close
+  let high = max(p_close, n_close)
+  let low  = min(p_close, n_close)
+  if (pattern[$k] * (p_close - n_close) <= 0) | (high < v90) | (low > v10)
+    let late = late + 1
+  end
+
+  let t_up   = t_next
+  let t_down = t_next
+  if pattern[$k] > 0
+    meas tran t_up   when v(outp)=$&v90 rise=1 td=$&t_clock
+    meas tran t_down when v(outn)=$&v10 fall=1 td=$&t_clock
+  else
+    meas tran t_up   when v(outn)=$&v90 rise=1 td=$&t_clock
+    meas tran t_down when v(outp)=$&v10 fall=1 td=$&t_clock
+  end
+  let t_set = max(t_up, t_down)
+  if t_set > t_next
+    let t_set = t_next
+  end
+  let slack = min(slack, t_close - t_set)
+end
+let slack_ns = 1e9 * slack
+
+echo "small_late_decisions = $&late"
+echo "small_slack_ns = $&slack_ns"
 .endc
 
 .end

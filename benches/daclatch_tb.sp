@@ -23,17 +23,19 @@ Rph1     ph1_src ph1     100
 Rph2     ph2_src ph2     100
 
 * ------------------------------------------------------------------------------
-* Decisions 1 0 1 1 0 0 1 0, each made 0.4 ns after ph1 falls
+* Decisions 1 0 1 1 0 0 1 0, each made 0.4 ns before ph1 starts to fall
 * ------------------------------------------------------------------------------
-* The 500 Ohm source stands in for the comparator's output stage.
+* The comparator clock rises with ph1e, so a large input is decided while
+* ph1 is still high. The 500 Ohm source stands in for the comparator's output
+* stage.
 Vv   v_src  0 pwl(0 0
-+  24.9n 0      25.0n {vdd}  74.9n {vdd}  75.0n 0
-+ 124.9n 0     125.0n {vdd} 224.9n {vdd} 225.0n 0
-+ 324.9n 0     325.0n {vdd} 374.9n {vdd} 375.0n 0)
++  24.0n 0      24.1n {vdd}  74.0n {vdd}  74.1n 0
++ 124.0n 0     124.1n {vdd} 224.0n {vdd} 224.1n 0
++ 324.0n 0     324.1n {vdd} 374.0n {vdd} 374.1n 0)
 Vvb  vb_src 0 pwl(0 {vdd}
-+  24.9n {vdd}  25.0n 0      74.9n 0      75.0n {vdd}
-+ 124.9n {vdd} 125.0n 0     224.9n 0     225.0n {vdd}
-+ 324.9n {vdd} 325.0n 0     374.9n 0     375.0n {vdd})
++  24.0n {vdd}  24.1n 0      74.0n 0      74.1n {vdd}
++ 124.0n {vdd} 124.1n 0     224.0n 0     224.1n {vdd}
++ 324.0n {vdd} 324.1n 0     374.0n 0     374.1n {vdd})
 Rv   v_src  v   500
 Rvb  vb_src vb  500
 

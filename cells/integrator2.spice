@@ -11,35 +11,35 @@
 + sel2p sel2pb sel2n sel2nb mode vdd vss
 
 * P side
-Xsyp   y1p  s2p  ph2  ph2b  vdd vss switch_tg wn=1.0 wp=2.0                 $ 100 fF settles in under 1 ns
+Xsyp   y1p  s2p  ph2  ph2b  vdd vss switch_tg wn=3    wp=9                 $ 3.7 kOhm at worst over y1 at ss_cold
 XCsp   topp s2p       sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92             $ Cs2 100 fF, k2 = 0.5
-Xsdp   d2p  vcm  ph2  ph2b  vdd vss switch_tg wn=0.42 wp=0.84
+Xsdp   d2p  vcm  ph2  ph2b  vdd vss switch_tg wn=3    wp=9
 XMrpp  d2p  sel2pb vrefp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMrnp  d2p  sel2n  vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCdp   topp d2p       sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39             $ Cd2 25 fF, k2 a2 = 0.125
-Xtcp   topp vcm  ph2e ph2eb vdd vss switch_tg wn=1.0 wp=2.0
-Xtsp   topp sump ph1e ph1eb vdd vss switch_tg wn=1.0 wp=2.0                 $ ends the charge transfer
-Xsump  sump vcm  ph2e ph2eb vdd vss switch_tg wn=1.0 wp=2.0                 $ virtual ground at VCM for the auto-zero
+Xtcp   topp vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=10
+Xtsp   topp sump ph1e ph1eb vdd vss switch_tg wn=0.42 wp=10                $ ends the charge transfer
+Xsump  sump vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=10                $ virtual ground at VCM for the auto-zero
 XCip   sump y2p       sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85             $ Ci2 200 fF
 XClp   y2p  vss       sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0             $ CL2 0.4 pF, beta/CL near the first loop's
 
 * N side
-Xsyn   y1n  s2n  ph2  ph2b  vdd vss switch_tg wn=1.0 wp=2.0
+Xsyn   y1n  s2n  ph2  ph2b  vdd vss switch_tg wn=3    wp=9
 XCsn   topn s2n       sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-Xsdn   d2n  vcm  ph2  ph2b  vdd vss switch_tg wn=0.42 wp=0.84
+Xsdn   d2n  vcm  ph2  ph2b  vdd vss switch_tg wn=3    wp=9
 XMrpn  d2n  sel2nb vrefp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMrnn  d2n  sel2p  vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCdn   topn d2n       sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-Xtcn   topn vcm  ph2e ph2eb vdd vss switch_tg wn=1.0 wp=2.0
-Xtsn   topn sumn ph1e ph1eb vdd vss switch_tg wn=1.0 wp=2.0
-Xsumn  sumn vcm  ph2e ph2eb vdd vss switch_tg wn=1.0 wp=2.0
+Xtcn   topn vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=10
+Xtsn   topn sumn ph1e ph1eb vdd vss switch_tg wn=0.42 wp=10
+Xsumn  sumn vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=10
 XCin   sumn y2n       sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCln   y2n  vss       sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
 
 * bottom plates of Cs2 joined in phase 1
 * Joining them, rather than taking each to VCM, passes the differential charge
 * and keeps the first integrator's common mode out of this one.
-Xscm   s2p  s2n  ph1  ph1b  vdd vss switch_tg wn=1.0 wp=2.0
+Xscm   s2p  s2n  ph1  ph1b  vdd vss switch_tg wn=3    wp=9
 
 * ring amplifier
 * Enabled from the fall of phase 2 to its next rise, auto-zeroed on ph2e. Ccm

@@ -94,12 +94,30 @@ Xdut     cin_p cin_n phc outp outn vdd_c 0 comparator
 Xlat     outp outn ph1 ph2 DOUT sel1p sel1pb sel1n sel1nb sel2p sel2pb sel2n sel2nb
 +        VDD 0 daclatch
 
+* ==============================================================================
+* Known answers for the decision check
+* ==============================================================================
+* A clock at 20 ns and a switch edge at 21 ns into cycles 1 to 4, with outputs
+* that flip 20.5, 21.2, 20.7 and 20.4 ns in. The second decision is late by
+* 0.27 ns and the others leave 0.43, 0.23 and 0.53 ns.
+Vchkclk  check_clock 0 PULSE(0 {vdd} {tclk+20n} 0.1n 0.1n 10n {tclk})
+Vchkcls  check_close 0 PULSE(0 {vdd} {tclk+21n} 0.1n 0.1n 10n {tclk})
+Vchkp    check_p 0 PWL(0 {vdd} {tclk+20.5n} {vdd} {tclk+20.6n} 0 {2*tclk+21.2n} 0 {2*tclk+21.3n} {vdd}
++                  {3*tclk+20.7n} {vdd} {3*tclk+20.8n} 0 {4*tclk+20.4n} 0 {4*tclk+20.5n} {vdd})
+Vchkn    check_n 0 PWL(0 0 {tclk+20.5n} 0 {tclk+20.6n} {vdd} {2*tclk+21.2n} {vdd} {2*tclk+21.3n} 0
++                  {3*tclk+20.7n} 0 {3*tclk+20.8n} {vdd} {4*tclk+20.4n} {vdd} {4*tclk+20.5n} 0)
+Rchkclk  check_clock 0 1k
+Rchkcls  check_close 0 1k
+Rchkp    check_p 0 1k
+Rchkn    check_n 0 1k
+
 .ic v(outp)=0 v(outn)={vdd} v(xlat.q)=0 v(xlat.qb)={vdd}
 .ic v(y1p)={vcm} v(y1n)={vcm} v(y2p)={vcm} v(y2n)={vcm}
 
 .control
 set num_threads=1
 save v(phc) v(ph1e) v(ph2) v(cin_p) v(cin_n) v(outp) v(outn) i(vcomp)
+save v(check_clock) v(check_close) v(check_p) v(check_n)
 tran 9p $&tstop_cs
 
 let half   = vdd_cs / 2
@@ -194,46 +212,79 @@ let v10   = 0.1 * vdd_cs
 let v90   = 0.9 * vdd_cs
 let vsw   = 0.3
 compose pattern values 1 (-1) 1 (-1) 1
-let late  = 0
-let slack = period_cs
-foreach k 1 2 3 4
-  let t_cycle = $k * period_cs
-  let t_next  = t_cycle + period_cs
 
-  * Presets that fail the check, since a failed measure keeps its value.
-  let t_clock = t_next
-  let t_close = t_cycle
-  let p_close = half
-  let n_close = half
-  meas tran t_clock when v(phc)=$&half rise=1 td=$&t_cycle
-  meas tran t_close when v(ph2)=$&vsw rise=1 td=$&t_cycle
-  meas tran p_close find v(outp) at=$&t_close
-  meas tran n_close find v(outn) at=$&t_close
-  let high = max(p_close, n_close)
-  let low  = min(p_close, n_close)
-  if (pattern[$k] * (p_close - n_close) <= 0) | (high < v90) | (low > v10)
-    let late = late + 1
-  end
-
-  let t_up   = t_next
-  let t_down = t_next
-  if pattern[$k] > 0
-    meas tran t_up   when v(outp)=$&v90 rise=1 td=$&t_clock
-    meas tran t_down when v(outn)=$&v10 fall=1 td=$&t_clock
+* The first pass reads the known answers, the second the comparator.
+foreach pass 0 1
+  if $pass = 0
+    let clock = v(check_clock)
+    let close = v(check_close)
+    let pside = v(check_p)
+    let nside = v(check_n)
   else
-    meas tran t_up   when v(outn)=$&v90 rise=1 td=$&t_clock
-    meas tran t_down when v(outp)=$&v10 fall=1 td=$&t_clock
+    let clock = v(phc)
+    let close = v(ph2)
+    let pside = v(outp)
+    let nside = v(outn)
   end
-  let t_set = max(t_up, t_down)
-  if t_set > t_next
-    let t_set = t_next
+  let late  = 0
+  let slack = period_cs
+  foreach k 1 2 3 4
+    let t_cycle = $k * period_cs
+    let t_next  = t_cycle + period_cs
+
+    * Presets that fail the check, since a failed measure keeps its value.
+    let t_clock = t_next
+    let t_close = t_cycle
+    let p_close = half
+    let n_close = half
+    meas tran t_clock when clock=$&half rise=1 td=$&t_cycle
+    meas tran t_close when close=$&vsw rise=1 td=$&t_cycle
+    meas tran p_close find pside at=$&t_close
+    meas tran n_close find nside at=$&t_close
+    let high = max(p_close, n_close)
+    let low  = min(p_close, n_close)
+    if (pattern[$k] * (p_close - n_close) <= 0) | (high < v90) | (low > v10)
+      let late = late + 1
+    end
+
+    let t_up   = t_next
+    let t_down = t_next
+    if pattern[$k] > 0
+      meas tran t_up   when pside=$&v90 rise=1 td=$&t_clock
+      meas tran t_down when nside=$&v10 fall=1 td=$&t_clock
+    else
+      meas tran t_up   when nside=$&v90 rise=1 td=$&t_clock
+      meas tran t_down when pside=$&v10 fall=1 td=$&t_clock
+    end
+    let t_set = max(t_up, t_down)
+    if t_set > t_next
+      let t_set = t_next
+    end
+    let slack = min(slack, t_close - t_set)
   end
-  let slack = min(slack, t_close - t_set)
+  if $pass = 0
+    let check_late  = late
+    let check_slack = slack
+  end
 end
 let slack_ns = 1e9 * slack
 
+* Known answers: one late decision, and the least slack that of the second
+* cycle, 21 ns plus the switch edge to 0.3 V, less 21.29 ns.
+let check_slack_ns = 1e9 * check_slack
+let check_expected = 1e9 * (21n + 0.1n * vsw / vdd_cs - 21.29n)
+let check_errors   = 0
+if check_late <> 1
+  let check_errors = check_errors + 1
+end
+if abs(check_slack_ns - check_expected) > 0.01
+  let check_errors = check_errors + 1
+end
+
 echo "small_late_decisions = $&late"
 echo "small_slack_ns = $&slack_ns"
+echo "check_slack_ns = $&check_slack_ns"
+echo "check_errors = $&check_errors"
 .endc
 
 .end

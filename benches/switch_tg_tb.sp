@@ -10,7 +10,6 @@ switch_tg_tb -- on-resistance and settling of every integrator switch
 .include ../cells/daclatch.spice
 .include ../cells/integrator1.spice
 .include ../cells/integrator2.spice
-.include ../cells/tahra.spice
 
 * ==============================================================================
 * Timing
@@ -69,10 +68,57 @@ Vinn   inn_s 0 {vcm-0.45*u}
 Rinp   inp_s INP 1k
 Rinn   inn_s INN 1k
 
-Xdut   INP INN VREFP VREFN VCM CLK MODE DOUT VDD 0 tahra
+* The modulator is wired here from its blocks, as in tahra.spice, so that the
+* replicas below can take their gates from its phases.
+Xclk   CLK ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc VDD 0 clockgen
+Xint1  INP INN VREFP VREFN VCM y1p y1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
++      sel1p sel1pb sel1n sel1nb MODE VDD 0 integrator1
+Xint2  y1p y1n VREFP VREFN VCM y2p y2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
++      sel2p sel2pb sel2n sel2nb MODE VDD 0 integrator2
+Xcmp   y2p y2n phc v vb VDD 0 comparator
+Xlat   v vb ph1 ph2 DOUT sel1p sel1pb sel1n sel1nb sel2p sel2pb sel2n sel2nb
++      VDD 0 daclatch
 
-.ic v(xdut.y1p)={vcm} v(xdut.y1n)={vcm} v(xdut.y2p)={vcm} v(xdut.y2n)={vcm}
-.ic v(xdut.v)=0 v(xdut.vb)={vdd} v(xdut.xlat.q)=0 v(xdut.xlat.qb)={vdd}
+.ic v(y1p)={vcm} v(y1n)={vcm} v(y2p)={vcm} v(y2n)={vcm}
+.ic v(v)=0 v(vb)={vdd} v(xlat.q)=0 v(xlat.qb)={vdd}
+
+* ==============================================================================
+* Replicas, each switch alone on its own capacitor
+* ==============================================================================
+* Copies of one side's switches and capacitors, driven by the modulator's own
+* phases, with a VCM source through 50 Ohm where the ring amplifier would hold
+* the other plate. Each source steps by the largest swing its node sees, in
+* the phase before. The replicas add about a third to the load of the early
+* phases, so their edges are a little slower than in the modulator.
+
+* input sample on Cs1, 0.9 V steps through the input's 1 kOhm
+Vrcm     rep_cm_s   0 {vcm}
+Rrcm     rep_cm_s   rep_cm 50
+Vrin     rep_in_s   0 PULSE({vrefn} {vrefp} {0.75*tclk} 1n 1n {tclk-1n} {2*tclk})
+Rrin     rep_in_s   rep_in 1k
+Xrin     rep_in     rep_bot ph1  ph1b  VDD 0 switch_tg wn=7    wp=14
+XCrs     rep_top    rep_bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+Xrtc     rep_top    rep_cm  ph1e ph1eb VDD 0 switch_tg wn=0.42 wp=10
+Crbot    rep_bot    0 25f
+Crtop    rep_top    0 10f
+
+* y1 sample on Cs2, 0.6 V steps through 500 Ohm
+Vry1     rep_y1_s   0 PULSE({vcm-0.3} {vcm+0.3} {0.25*tclk} 1n 1n {tclk-1n} {2*tclk})
+Rry1     rep_y1_s   rep_y1 500
+Xrsy     rep_y1     rep_s2  ph2  ph2b  VDD 0 switch_tg wn=3    wp=9
+XCrs2    rep_top2   rep_s2  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCrd2    rep_top2   rep_cm  sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+Xrtc2    rep_top2   rep_cm  ph2e ph2eb VDD 0 switch_tg wn=0.42 wp=10
+Crs2     rep_s2     0 5f
+Crtop2   rep_top2   0 5f
+
+* auto-zero of the summing node on Coff, 50 mV steps
+Vrvg     rep_vg_s   0 {vcm+50m}
+Rrvg     rep_vg_s   rep_vg 50
+Xrvg     rep_vg     rep_sum ph2e ph2eb VDD 0 switch_tg wn=0.42 wp=10
+Xrsum    rep_sum    rep_cm  ph1e ph1eb VDD 0 switch_tg wn=0.42 wp=10
+XCroff   rep_sum    rep_cm  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Crsum    rep_sum    0 30f
 
 * ==============================================================================
 * Known answers for the measurement
@@ -120,18 +166,20 @@ print ron_dac1p_ohm ron_dac1n_ohm ron_dac2p_ohm ron_dac2n_ohm
 * ------------------------------------------------------------------------------
 * Residuals at the sampling instants
 * ------------------------------------------------------------------------------
-* Each residual is read just before its phase starts to open, where the
-* phase falls through 90 % of the supply. ph1e ends the input sample on Cs1,
-* the auto-zero of the first amplifier and the second integrator's charge
-* transfer; ph2e ends the first integrator's charge transfer and the samples
-* on Cs2 and Cd2.
-save v(xdut.ph1e) v(xdut.ph2e) v(inp_s) v(inn_s) v(cm_s) v(refp_s) v(refn_s)
-save v(xdut.y1p) v(xdut.y1n)
-save v(xdut.xint1.botp) v(xdut.xint1.topp) v(xdut.xint1.sump)
-save v(xdut.xint1.botn) v(xdut.xint1.topn) v(xdut.xint1.sumn)
-save v(xdut.xint2.s2p) v(xdut.xint2.topp) v(xdut.xint2.sump) v(xdut.xint2.d2p)
-save v(xdut.xint2.s2n) v(xdut.xint2.topn) v(xdut.xint2.sumn) v(xdut.xint2.d2n)
+* Each residual is read 0.1 ns before its phase falls through 90 % of the
+* supply. The kick of the edge itself through the gate overlap belongs to
+* charge injection, not to settling. ph1e ends the input sample on Cs1, the
+* first amplifier's auto-zero and the second integrator's charge transfer.
+* ph2e ends the first integrator's charge transfer and the samples on Cs2 and
+* Cd2.
+save v(ph1e) v(ph2e) v(inp_s) v(inn_s) v(cm_s) v(refp_s) v(refn_s)
+save v(y1p) v(y1n)
+save v(xint1.botp) v(xint1.topp) v(xint1.sump)
+save v(xint1.botn) v(xint1.topn) v(xint1.sumn)
+save v(xint2.s2p) v(xint2.topp) v(xint2.sump) v(xint2.d2p)
+save v(xint2.s2n) v(xint2.topn) v(xint2.sumn) v(xint2.d2n)
 save v(check_first) v(check_last) v(check_level) v(check_error)
+save v(rep_cm) v(rep_in_s) v(rep_y1_s) v(rep_vg_s) v(rep_bot) v(rep_top) v(rep_s2) v(rep_top2) v(rep_sum)
 tran $&tstep_cs $&tstop_cs
 
 * Differential residuals, P side less N side. The common part lands on the
@@ -139,18 +187,25 @@ tran $&tstep_cs $&tstop_cs
 * common-mode feedback takes it out.
 let cm      = v(cm_s)
 let refs    = v(refp_s) - v(refn_s)
-let input   = v(xdut.xint1.botp) - v(xdut.xint1.topp) - v(xdut.xint1.botn) + v(xdut.xint1.topn) - v(inp_s) + v(inn_s)
-let level   = v(xdut.xint1.botp) - v(xdut.xint1.botn)
+let input   = v(xint1.botp) - v(xint1.topp) - v(xint1.botn) + v(xint1.topn) - v(inp_s) + v(inn_s)
+let level   = v(xint1.botp) - v(xint1.botn)
 let dac1    = abs(level) - refs
-let top1    = v(xdut.xint1.topp) - v(xdut.xint1.sump) - v(xdut.xint1.topn) + v(xdut.xint1.sumn)
-let zero1   = v(xdut.xint1.sump) - v(xdut.xint1.sumn)
-let sample2 = v(xdut.xint2.s2p) - v(xdut.y1p) - v(xdut.xint2.s2n) + v(xdut.y1n)
-let top2    = v(xdut.xint2.topp) - v(xdut.xint2.topn)
-let dac2c   = v(xdut.xint2.d2p) - v(xdut.xint2.d2n)
-let zero2   = v(xdut.xint2.sump) - v(xdut.xint2.sumn)
-let join2   = v(xdut.xint2.s2p) - v(xdut.xint2.s2n)
-let sum2    = v(xdut.xint2.topp) - v(xdut.xint2.sump) - v(xdut.xint2.topn) + v(xdut.xint2.sumn)
-let dac2    = abs(v(xdut.xint2.d2p) - v(xdut.xint2.d2n)) - refs
+let top1    = v(xint1.topp) - v(xint1.sump) - v(xint1.topn) + v(xint1.sumn)
+let zero1   = v(xint1.sump) - v(xint1.sumn)
+let sample2 = v(xint2.s2p) - v(y1p) - v(xint2.s2n) + v(y1n)
+let top2    = v(xint2.topp) - v(xint2.topn)
+let dac2c   = v(xint2.d2p) - v(xint2.d2n)
+let zero2   = v(xint2.sump) - v(xint2.sumn)
+let join2   = v(xint2.s2p) - v(xint2.s2n)
+let sum2    = v(xint2.topp) - v(xint2.sump) - v(xint2.topn) + v(xint2.sumn)
+let dac2    = abs(v(xint2.d2p) - v(xint2.d2n)) - refs
+
+* Replica residuals, against the settled value of each
+let rep_input  = v(rep_bot) - v(rep_top) - v(rep_in_s) + v(rep_cm)
+let rep_sample = v(rep_s2) - v(rep_y1_s)
+let rep_top    = v(rep_top2) - v(rep_cm)
+let rep_zero   = v(rep_sum) - v(rep_cm)
+
 let first   = v(check_first)
 let last    = v(check_last)
 let clevel  = v(check_level) - cm
@@ -166,7 +221,7 @@ let csum_pos = 0
 let csum_neg = 0
 let cn_pos   = 0
 let cn_neg   = 0
-foreach name input dac1 top1 zero1 sample2 top2 dac2c zero2 join2 sum2 dac2 first last
+foreach name input dac1 top1 zero1 sample2 top2 dac2c zero2 join2 sum2 dac2 rep_input rep_sample rep_top rep_zero first last
   let worst_$name = 0
 end
 
@@ -178,21 +233,24 @@ while k <= nlast_cs
   let t1 = -1
   let t2 = -1
   let t0 = -1
-  meas tran t1 when v(xdut.ph1e)=$&v90 fall=1 td=$&t_from
+  meas tran t1 when v(ph1e)=$&v90 fall=1 td=$&t_from
   let t_after  = t1
   let t_before = t1 - period_cs
-  meas tran t2 when v(xdut.ph2e)=$&v90 fall=1 td=$&t_after
-  meas tran t0 when v(xdut.ph2e)=$&v90 fall=1 td=$&t_before
+  meas tran t2 when v(ph2e)=$&v90 fall=1 td=$&t_after
+  meas tran t0 when v(ph2e)=$&v90 fall=1 td=$&t_before
   if (t1 < t_from) | (t2 < t1) | (t0 > t1) | (t0 < t_before)
     echo "switch_tg_tb: no sampling instant in clock $&k"
     quit 1
   end
+  let t0 = t0 - 0.1n
+  let t1 = t1 - 0.1n
+  let t2 = t2 - 0.1n
 
-  foreach name input zero1 join2 sum2 dac2 first
+  foreach name input zero1 join2 sum2 dac2 rep_input rep_zero first
     meas tran r find $name at=$&t1
     let worst_$name = max(worst_$name, abs(r))
   end
-  foreach name dac1 top1 sample2 top2 dac2c zero2 last
+  foreach name dac1 top1 sample2 top2 dac2c zero2 rep_sample rep_top last
     meas tran r find $name at=$&t2
     let worst_$name = max(worst_$name, abs(r))
   end
@@ -243,6 +301,10 @@ let zero2_uv   = 1e6 * worst_zero2
 let join2_uv   = 1e6 * worst_join2
 let sum2_uv    = 1e6 * worst_sum2
 let dac2_uv    = 1e6 * worst_dac2
+let rep_input_uv  = 1e6 * worst_rep_input
+let rep_sample_uv = 1e6 * worst_rep_sample
+let rep_top_uv    = 1e6 * worst_rep_top
+let rep_zero_uv   = 1e6 * worst_rep_zero
 
 * Known answers: 60 uV either way round, and 17.5 uV or 0.00194 %FS at
 * u = +0.25 from the two decision groups.
@@ -261,6 +323,7 @@ end
 
 print input_uv input_dc_pct dac1_uv top1_uv zero1_uv
 print sample2_uv top2_uv dac2c_uv zero2_uv join2_uv sum2_uv dac2_uv
+print rep_input_uv rep_sample_uv rep_top_uv rep_zero_uv
 print check_first_uv check_last_uv check_dc_pct check_errors
 .endc
 

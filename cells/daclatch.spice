@@ -49,8 +49,8 @@ XBIN sel1n  sel1nb vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.
 * ------------------------------------------------------------------------------
 * sel2, ph1 and q, second integrator DAC
 * ------------------------------------------------------------------------------
-* q changes only early in ph2, so sel2 never sees the decision made as ph1
-* falls.
+* q changes only early in ph2, so sel2 never sees the decision made as ph1e
+* and ph1 fall.
 XCP1 sel2pb ph1    vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ 5 fF switch gate plus wire
 XCP2 sel2pb q      vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XCN1 sel2pb q      sc1 vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58

@@ -41,9 +41,11 @@ Vdcin    dc_a   0 {vcm}
 Iinput   dc_input  0 1u
 Ivcm     dc_vcm    0 1u
 Imid     dc_mid    0 1u
+Iy1      dc_y1     0 1u
 Xinput   dc_a dc_input dc_en dc_enb VDD 0 switch_tg wn=7    wp=14
 Xvcm     dc_a dc_vcm   dc_en dc_enb VDD 0 switch_tg wn=0.42 wp=10
 Xmid     dc_a dc_mid   dc_en dc_enb VDD 0 switch_tg wn=3    wp=9
+Xy1      dc_a dc_y1    dc_en dc_enb VDD 0 switch_tg wn=1    wp=2
 
 * DAC switches, each at its own reference
 Vdcrp    dc_refp 0 {vrefp}
@@ -105,7 +107,7 @@ Crtop    rep_top    0 10f
 * y1 sample on Cs2, 0.6 V steps through 500 Ohm
 Vry1     rep_y1_s   0 PULSE({vcm-0.3} {vcm+0.3} {0.25*tclk} 1n 1n {tclk-1n} {2*tclk})
 Rry1     rep_y1_s   rep_y1 500
-Xrsy     rep_y1     rep_s2  ph2  ph2b  VDD 0 switch_tg wn=3    wp=9
+Xrsy     rep_y1     rep_s2  ph2  ph2b  VDD 0 switch_tg wn=1    wp=2
 XCrs2    rep_top2   rep_s2  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCrd2    rep_top2   rep_cm  sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 Xrtc2    rep_top2   rep_cm  ph2e ph2eb VDD 0 switch_tg wn=0.42 wp=10
@@ -150,11 +152,13 @@ dc Vdcin 0.45 1.35 0.01
 let ron_input = (v(dc_a) - v(dc_input)) / 1u
 let ron_vcm   = (v(dc_a) - v(dc_vcm)) / 1u
 let ron_mid   = (v(dc_a) - v(dc_mid)) / 1u
+let ron_y1    = (v(dc_a) - v(dc_y1)) / 1u
 meas dc ron_input_max_ohm max ron_input from=0.45 to=1.35
 meas dc ron_vcm_ohm       find ron_vcm at=0.9
 meas dc ron_mid_ohm       find ron_mid at=0.9
 meas dc ron_mid_swing_ohm max ron_mid from=0.6 to=1.2
-print ron_input_max_ohm ron_vcm_ohm ron_mid_ohm ron_mid_swing_ohm
+meas dc ron_y1_swing_ohm  max ron_y1 from=0.6 to=1.2
+print ron_input_max_ohm ron_vcm_ohm ron_mid_ohm ron_mid_swing_ohm ron_y1_swing_ohm
 
 op
 let ron_dac1p_ohm = (v(dc_refp) - v(dc_dac1p)) / 1u

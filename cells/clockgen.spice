@@ -64,9 +64,10 @@ Cwopen1    open1   vss     1f
 * Phase 2
 * ==============================================================================
 
-* Sizes are those of phase 1, except the early complement. ph2e has no
-* comparator clock to drive, so it runs ahead of ph1e, and the stronger ph2eb
-* path keeps its edges on those of ph2e.
+* Sizes are those of phase 1, except the complements. ph2b carries fewer
+* gates than ph1b, so its driver is smaller. ph2e has no comparator clock to
+* drive and runs ahead of ph1e, so the ph2eb path is stronger to keep its
+* edges on those of ph2e.
 
 * set-up gate, held off until ph1 has fallen
 XMcore2na  core2   clkb    core2x  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -87,8 +88,8 @@ XMdrive2n  drive2  late2   vss     vss  sky130_fd_pr__nfet_01v8  w=2.5  l=0.15 a
 XMdrive2p  drive2  late2   vdd     vdd  sky130_fd_pr__pfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
 XMph2n     ph2     drive2  vss     vss  sky130_fd_pr__nfet_01v8  w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
 XMph2p     ph2     drive2  vdd     vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-XMph2bn    ph2b    late2   vss     vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
-XMph2bp    ph2b    late2   vdd     vdd  sky130_fd_pr__pfet_01v8  w=4.4  l=0.15 ad=1.276  as=1.276  pd=9.38  ps=9.38
+XMph2bn    ph2b    late2   vss     vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMph2bp    ph2b    late2   vdd     vdd  sky130_fd_pr__pfet_01v8  w=3.2  l=0.15 ad=0.928  as=0.928  pd=6.98  ps=6.98
 
 * early phase and complement
 XMgate2na  gate2   early2  gate2x  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58

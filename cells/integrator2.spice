@@ -11,7 +11,7 @@
 + sel2p sel2pb sel2n sel2nb mode vdd vss
 
 * P side
-Xsyp   y1p  s2p  ph2  ph2b  vdd vss switch_tg wn=3    wp=9                 $ 3.7 kOhm at worst over y1 at ss_cold
+Xsyp   y1p  s2p  ph2  ph2b  vdd vss switch_tg wn=1    wp=2                 $ kept small, its charge lands on y1 as ph2 falls
 XCsp   topp s2p       sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92             $ Cs2 100 fF, k2 = 0.5
 Xsdp   d2p  vcm  ph2  ph2b  vdd vss switch_tg wn=3    wp=9
 XMrpp  d2p  sel2pb vrefp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -24,7 +24,7 @@ XCip   sump y2p       sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85             $ Ci2
 XClp   y2p  vss       sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0             $ CL2 0.4 pF, beta/CL near the first loop's
 
 * N side
-Xsyn   y1n  s2n  ph2  ph2b  vdd vss switch_tg wn=3    wp=9
+Xsyn   y1n  s2n  ph2  ph2b  vdd vss switch_tg wn=1    wp=2
 XCsn   topn s2n       sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xsdn   d2n  vcm  ph2  ph2b  vdd vss switch_tg wn=3    wp=9
 XMrpn  d2n  sel2nb vrefp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

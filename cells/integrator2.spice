@@ -39,7 +39,7 @@ XCln   y2n  vss       sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
 * bottom plates of Cs2 joined in phase 1
 * Joining them, rather than taking each to VCM, passes the differential charge
 * and keeps the first integrator's common mode out of this one.
-Xscm   s2p  s2n  ph1  ph1b  vdd vss switch_tg wn=1    wp=2                 $ kept small, its channel charge comes through Cs2 from the summing node
+Xscm   s2p  s2n  ph1  ph1b  vdd vss switch_tg wn=2    wp=4                 $ small, its channel charge is drawn through Cs2 from Ci2
 
 * ring amplifier
 * Enabled from the fall of phase 2 to its next rise, auto-zeroed on ph2e. Ccm

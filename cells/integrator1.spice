@@ -15,7 +15,7 @@ Xinp   inp  botp ph1  ph1b  vdd vss switch_tg wn=7    wp=14                $ 1.8
 XCsp   topp botp      sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66           $ Cs1 0.5 pF, k1 = 0.25
 Xtcp   topp vcm  ph1e ph1eb vdd vss switch_tg wn=0.42 wp=10                $ 1.3 kOhm at 0.9 V at tt, 2.5 kOhm at ss_cold
 Xtsp   topp sump ph2e ph2eb vdd vss switch_tg wn=0.42 wp=10                $ ends the charge transfer
-XMrpp  botp sel1pb vrefp vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 500 Ohm at tt, settles 0.5 pF in 5 ns
+XMrpp  botp sel1pb vrefp vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1.5 kOhm at tt, 1.9 kOhm at ss_cold
 XMrnp  botp sel1n  vrefn vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsump  sump vcm  ph1e ph1eb vdd vss switch_tg wn=0.42 wp=10                $ virtual ground at VCM for the auto-zero
 XCip   sump y1p       sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47           $ Ci1 2.0 pF

@@ -17,7 +17,7 @@ Xsdp   d2p  vcm  ph2  ph2b  vdd vss switch_tg wn=3    wp=9
 XMrpp  d2p  sel2pb vrefp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMrnp  d2p  sel2n  vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCdp   topp d2p       sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39             $ Cd2 25 fF, k2 a2 = 0.125
-Xtcp   topp vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=10
+Xtcp   topp vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=2                 $ small, its charge reaches y1 through Cs2 as Cs2 samples
 Xtsp   topp sump ph1e ph1eb vdd vss switch_tg wn=0.42 wp=10                $ ends the charge transfer
 Xsump  sump vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=10                $ virtual ground at VCM for the auto-zero
 XCip   sump y2p       sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85             $ Ci2 200 fF
@@ -30,7 +30,7 @@ Xsdn   d2n  vcm  ph2  ph2b  vdd vss switch_tg wn=3    wp=9
 XMrpn  d2n  sel2nb vrefp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMrnn  d2n  sel2p  vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCdn   topn d2n       sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-Xtcn   topn vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=10
+Xtcn   topn vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=2
 Xtsn   topn sumn ph1e ph1eb vdd vss switch_tg wn=0.42 wp=10
 Xsumn  sumn vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=10
 XCin   sumn y2n       sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

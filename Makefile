@@ -11,6 +11,7 @@ MODES    := 0 1
 include mk/logic.mk
 
 .PHONY: all results blocks op noise timing unit test test-timing clean
+.PHONY: layout layout-picture
 
 all: results
 
@@ -42,6 +43,22 @@ noise:
 
 timing:
 	@$(SIM) $(EXTRA) timing --corner tt --at mode=0,1
+
+# ==============================================================================
+# Ring amplifier layout
+# ==============================================================================
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic exits cleanly after a script error, so the target checks for the GDS.
+layout:
+	@rm -rf build/layout && mkdir -p build/layout
+	@$(MAGIC) layout/ringamp.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/ringamp.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-picture: layout
+	@klayout -zz -rd gds=build/layout/ringamp.gds -rd png=doc/ringamp_layout.png \
+	    -r layout/picture.py
 
 # ==============================================================================
 # CI

@@ -34,9 +34,6 @@ XMrnp cnp   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0
 XMrnn cnn   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire estimates
-Cwop  outp  vss  8f
-Cwon  outn  vss  8f
-Cwmb  modeb vss  3f
 
 .ends ringamp
 
@@ -72,10 +69,5 @@ XM3p  out bp   vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24
 XM3n  out bn   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ still slews 0.4 V in a few ns
 
 * wire estimates
-Cwg   g   vss  1f
-Cwd1  d1  vss  1f
-Cwbp  bp  vss  1f
-Cwbn  bn  vss  1f
-Cwx   x   vss  20f
 
 .ends ringamp_half

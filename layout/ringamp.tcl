@@ -10,68 +10,85 @@ cd build/layout
 # ==============================================================================
 # Devices
 # ==============================================================================
-# Rows from the bottom: r (dead-zone resistors), n, p, c (capacitors). Slot 0
-# sits on the axis, and every other slot holds a P-half device and its mirror
-# image. Matched pairs are not split into fingers, because a finger of part of
-# the width falls in another model bin and would no longer simulate as the
-# schematic's device.
+# Rows from the bottom: r (dead-zone resistors and common-mode capacitors), n,
+# p, c (offset capacitors). Slot 0 sits on the axis. Slot k holds a P-half
+# device at the k-th place left of the axis and its mirror image at the k-th
+# place right of it, and a negative slot swaps the two sides.
+#
+# The two strings interleave bar by bar, each bar of one half beside a bar of
+# the other, and a dummy bar closes each end of the row. No transistor is split
+# to interleave the halves, because pieces on both sides of the axis carry the
+# first and second stage nodes across it, and the extra wiring slows settling
+# far more than the auto-zeroed halves gain in matching.
 
 #   name   device             w       l       row  slot
 set devices {
     mmp    pfet_01v8          0.84    0.15    p    0
-    m1p    pfet_01v8          3.0     0.15    p    1
-    maz    pfet_01v8_lvt      0.42    0.35    p    2
-    m2p    pfet_01v8          3.36    0.15    p    3
-    m3p    pfet_01v8          0.84    0.15    p    4
-    mss    pfet_01v8_lvt      0.42    0.35    p    5
-    msx    pfet_01v8_lvt      0.42    0.35    p    6
-    mrs    pfet_01v8_lvt      0.42    0.35    p    7
-    mrx    pfet_01v8_lvt      0.42    0.35    p    8
+    m1p    pfet_01v8_lvt      1.25    0.35    p    1
+    mazp   pfet_01v8_lvt      2       0.35    p    2
+    m2p    pfet_01v8_lvt      2.5     0.35    p    3
+    m3p    pfet_01v8_lvt      6       0.5     p    4
+    menp   pfet_01v8_lvt      2       0.35    p    5
+    mmdp   pfet_01v8_lvt      4       0.35    p    6
+    mqpp   pfet_01v8_lvt      0.42    0.35    p    7
+    mopp   pfet_01v8_lvt      0.42    0.35    p    8
+    mqpn   pfet_01v8_lvt      0.42    0.35    p    9
+    mopn   pfet_01v8_lvt      0.42    0.35    p    10
     mmn    nfet_01v8          0.42    0.15    n    0
-    m1n    nfet_01v8          0.84    0.15    n    1
-    m2n    nfet_01v8          1.68    0.15    n    2
-    mmd    nfet_01v8_lvt      1.0     0.15    n    3
-    men    nfet_01v8_lvt      1.0     0.15    n    4
-    m3n    nfet_01v8          0.42    0.15    n    5
-    rb     res_high_po_0p35   0.35    14      r    1
-    ra     res_high_po_0p35   0.35    6       r    2
-    rd     res_high_po_0p35   0.35    6       r    3
+    m1n    nfet_01v8_lvt      0.5     0.2     n    1
+    mazn   nfet_01v8_lvt      1       0.15    n    2
+    m2n    nfet_01v8_lvt      1       0.2     n    3
+    m3n    nfet_01v8          1.5     0.15    n    4
+    menn   nfet_01v8_lvt      1       0.15    n    5
+    mmdn   nfet_01v8_lvt      2       0.15    n    6
+    mspp   nfet_01v8_lvt      0.42    0.15    n    7
+    mrpp   nfet_01v8_lvt      0.42    0.15    n    8
+    mspn   nfet_01v8_lvt      0.42    0.15    n    9
+    mrpn   nfet_01v8_lvt      0.42    0.15    n    10
+    rbt    res_high_po_0p35   0.35    7       r    1
+    rbb    res_high_po_0p35   0.35    7       r    -2
+    rat    res_high_po_0p35   0.35    4       r    -3
+    rab    res_high_po_0p35   0.35    4       r    4
+    rd     res_high_po_0p35   0.35    4       r    5
+    ccpn   cap_mim_m3_1       6.92    6.92    r    6
+    ccpp   cap_mim_m3_1       6.92    6.92    r    7
     coff   cap_mim_m3_1       22.2    22.2    c    1
-    ccs    cap_mim_m3_1       3.39    3.39    c    2
-    ccx    cap_mim_m3_1       3.39    3.39    c    3
 }
 
 # ==============================================================================
 # Connections
 # ==============================================================================
-# Names are those of the P half. Nets ending in _p, and inn and outp, map to
-# the N half. Pins are s, d and g of a transistor, whose bulk goes to vdd or
-# vss, and t and b of a resistor or capacitor (t is the MIM top plate). The
-# list order is the track order from the top of every channel. A link joins a
-# net's channels over the named device.
+# Names are those of the P half. Nets ending in _p, and inn, outp, cpp and cpn,
+# map to the N half. Pins are s, d and g of a transistor, whose bulk goes to
+# vdd or vss, and t and b of a resistor or capacitor (t is the MIM top plate).
+# A link joins a net's channels over the centre of the named device, or over
+# the named pin.
 
-#   net    pins                                  link
+#   net    pins                                              link
 set nets {
-    inn    {coff.b ccs.t ccx.t}                  -
-    cs_p   {ccs.b mss.d mrs.d}                   -
-    cx_p   {ccx.b msx.d mrx.d}                   -
-    g_p    {coff.t maz.d m1p.g m1n.g}            m1p
-    d1_p   {maz.s m1p.d m1n.d m2p.g m2n.g}       m2n
-    bn_p   {m2n.d men.s m3n.g}                   m3n
-    outp   {m3p.d m3n.d mss.s}                   msx
-    outn   {msx.s}                               -
-    modeb  {mmp.d mmn.d mmd.g}                   mmd
-    mode   {mmp.g mmn.g}                         mmp
-    azb    {maz.g mrs.g mrx.g}                   -
-    enb    {mss.g msx.g}                         -
-    en     {men.g}                               -
-    vcm    {mrs.s mrx.s}                         -
-    vdd    {mmp.s m1p.s m2p.s m3p.s}             -
-    bp_p   {m2p.d m3p.g rb.t}                    m3p
-    ra_p   {rb.b ra.t mmd.d}                     -
-    rb_p   {ra.b mmd.s men.d}                    -
-    vss    {mmn.s m1n.s m2n.s m3n.s rd.t rd.b}   -
-    az     {}                                    -
+    inn    {coff.b ccpp.t ccpn.t}                            coff.b
+    g_p    {coff.t mazn.d mazp.d m1n.g m1p.g}                m1n
+    d1_p   {mazn.s mazp.s m1n.d m1p.d m2p.g m2n.g}           mazn
+    bp_p   {m2p.d menp.s m3p.g}                              m3p
+    bn_p   {menn.s m2n.d m3n.g}                              m3n
+    s1_p   {rbt.t menp.d}                                    menn
+    s2_p   {rbt.b rat.t mmdp.s}                              mmdn
+    s3_p   {rat.b rab.t mmdn.s mmdp.d}                       mqpp
+    s4_p   {rab.b rbb.t mmdn.d}                              -
+    s5_p   {rbb.b menn.d}                                    -
+    outp   {m3p.d m3n.d mspp.s mqpp.s}                       m2n
+    outn   {mspn.s mqpn.s}                                   mopp
+    cpp    {ccpp.b mspp.d mqpp.d mrpp.d mopp.d}              ccpp
+    cpn    {ccpn.b mspn.d mqpn.d mrpn.d mopn.d}              mrpn
+    vcm    {mrpp.s mopp.s mrpn.s mopn.s}                     ccpp.t
+    mode   {mmp.g mmn.g mmdp.g}                              mmp
+    modeb  {mmp.d mmn.d mmdn.g}                              mspp
+    az     {mazn.g mrpp.g mrpn.g}                            -
+    azb    {mazp.g mopp.g mopn.g}                            -
+    en     {menn.g mspp.g mspn.g}                            -
+    enb    {menp.g mqpp.g mqpn.g}                            -
+    vdd    {mmp.s m1p.s m2p.s m3p.s}                         -
+    vss    {mmn.s m1n.s m2n.s m3n.s rd.t rd.b}               -
 }
 
 set ports {inp inn outp outn vcm az azb en enb mode vdd vss}
@@ -84,6 +101,7 @@ set pitch    0.56
 set margin   0.40
 set capgap   1.50
 set viadrop  1.70
+set trackgap 0.50
 
 proc u {um} { expr {round($um * 200)} }
 
@@ -118,7 +136,7 @@ proc via3 {x y} {
 
 proc mirror {net} {
     if {[string match *_p $net]} { return [string range $net 0 end-2]_n }
-    return [string map {inn inp inp inn outp outn outn outp} $net]
+    return [string map {inn inp inp inn outp outn outn outp cpp cnn cnn cpp cpn cnp cnp cpn} $net]
 }
 
 # ==============================================================================
@@ -167,7 +185,7 @@ proc make {device w l row} {
     dict for {layer rects} $layers {
         if {$layer ne "checkpaint"} { lappend all {*}$rects }
     }
-    set info [dict create cell $cell bbox [bounds $all]]
+    set info [dict create cell $cell bbox [bounds $all] kind [lindex [split $device _] 0]]
 
     # guard ring strips, for abutment
     foreach tap {psubdiffcont nsubdiffcont} {
@@ -178,8 +196,8 @@ proc make {device w l row} {
         }
     }
 
-    switch $row {
-        p - n {
+    switch [dict get $info kind] {
+        pfet - nfet {
             set contacts [expr {$row eq "p" ? "pdiffc" : "ndiffc"}]
             set columns [lsort -integer -index 0 [dict get $layers $contacts]]
             dict set info pin s [centre [lindex $columns 0]]
@@ -187,22 +205,30 @@ proc make {device w l row} {
             dict set info pin g [centre [lindex [dict get $layers polycont] 0]]
             dict set info pin b [list [dict get $info left] 0]
         }
-        r {
+        res {
             set heads [lsort -integer -index 1 [dict get $layers xpolycontact]]
             dict set info pin b [centre [lindex $heads 0]]
             dict set info pin t [centre [lindex $heads end]]
         }
-        c {
+        cap {
+            # pins on the edge that faces the channel, the top plate nearer the axis
             set capm [bounds [concat [dict get $layers mimcap] [dict get $layers mimcapcontact]]]
             set plate [bounds [dict get $layers metal3]]
+            set edge [expr {$row eq "c" ? 1 : 3}]
             set x [lindex [centre $capm] 0]
             set offset [expr {([lindex $capm 2] - [lindex $capm 0]) / 4}]
-            dict set info pin t [list [expr {$x + $offset}] [lindex $capm 1]]
-            dict set info pin b [list [expr {$x - $offset}] [lindex $plate 1]]
+            dict set info pin t [list [expr {$x - $offset}] [lindex $capm $edge]]
+            dict set info pin b [list [expr {$x + $offset}] [lindex $plate $edge]]
         }
     }
     return $info
 }
+
+# ==============================================================================
+# Instances
+# ==============================================================================
+# Each instance has a side (-1 left, 0 axis, 1 right), a place counted from the
+# axis and the half whose nets it carries.
 
 load ringamp_draft
 foreach {name device w l row slot} $devices {
@@ -211,12 +237,62 @@ foreach {name device w l row slot} $devices {
     }
     set cell($name) $made($device,$w,$l,$row)
     set rowof($name) $row
-    set slotof($name) $slot
+    set instances($name,p) {}
+    set instances($name,n) {}
+
+    if {$slot == 0} {
+        set places [list $name 0 0 p]
+    } else {
+        set side [expr {$slot > 0 ? -1 : 1}]
+        set k [expr {abs($slot)}]
+        set places [list ${name}_p $side $k p ${name}_n [expr {-$side}] $k n]
+    }
+    foreach {instance side k half} $places {
+        set at($instance) [list $name $side $k]
+        lappend instances($name,$half) $instance
+        set cellat($row,$k) $cell($name)
+    }
+}
+
+# ==============================================================================
+# Columns
+# ==============================================================================
+# Transistors and resistors abut so that neighbouring guard rings share a
+# strip. Capacitors keep a gap.
+
+foreach row {r n p c} {
+    set edge 0
+    set gap [expr {[u $capgap] / 2}]
+    foreach key [lsort -dictionary [array names cellat $row,*]] {
+        set k [lindex [split $key ,] 1]
+        set info $cellat($key)
+        lassign [dict get $info bbox] x1 y1 x2 y2
+        if {$k == 0} {
+            set column($row,0) 0
+            set edge [dict get $info right]
+        } elseif {[dict get $info kind] eq "cap"} {
+            set column($row,$k) [expr {$edge + $gap - $x1}]
+            set edge [expr {$column($row,$k) + $x2}]
+            set gap [u $capgap]
+        } else {
+            set column($row,$k) [expr {$edge - [dict get $info left]}]
+            set edge [expr {$column($row,$k) + [dict get $info right]}]
+            set gap [u $capgap]
+        }
+    }
+}
+
+foreach instance [array names at] {
+    lassign $at($instance) name side k
+    set xof($instance) [expr {$side * $column($rowof($name),$k)}]
+    set signof($instance) [expr {$side < 0 ? -1 : 1}]
 }
 
 # ==============================================================================
 # Nets, pins and channels
 # ==============================================================================
+# Resistor heads rise beside the head so that the lower head's riser clears
+# the upper head's vias.
 
 proc channel {row term} {
     switch $row {
@@ -227,138 +303,178 @@ proc channel {row term} {
     }
 }
 
+proc pinx {instance term} {
+    set name [lindex $::at($instance) 0]
+    set sign $::signof($instance)
+    set term [string trimleft $term @]
+    if {$term eq ""} { return $::xof($instance) }
+    set x [expr {$::xof($instance) + $sign * [lindex [dict get $::cell($name) pin $term] 0]}]
+    if {[dict get $::cell($name) kind] eq "res"} {
+        set x [expr {$x + $sign * [u [expr {$term eq "t" ? -0.37 : 0.37}]]}]
+    }
+    return $x
+}
+
 set order {}
 foreach {net pins link} $nets {
-    foreach side {p n} {
-        set name [expr {$side eq "p" ? $net : [mirror $net]}]
+    foreach half {p n} {
+        set name [expr {$half eq "p" ? $net : [mirror $net]}]
         if {$name ni $order} { lappend order $name }
         if {![info exists pinsof($name)]} { set pinsof($name) {} }
-        foreach pin [concat $pins [list $link.link]] {
+        foreach pin $pins {
             lassign [split $pin .] device term
-            if {$device eq "-"} continue
-            if {$slotof($device) == 0} {
-                if {$side eq "n"} continue
-                set instance $device
-            } else {
-                set instance ${device}_$side
+            foreach instance $instances($device,$half) {
+                if {[list $instance $term] ni $pinsof($name)} { lappend pinsof($name) [list $instance $term] }
             }
-            if {[list $instance $term] ni $pinsof($name)} { lappend pinsof($name) [list $instance $term] }
+        }
+        if {$link ne "-"} {
+            lassign [split $link .] device term
+            foreach instance $instances($device,$half) { lappend pinsof($name) [list $instance @$term] }
         }
     }
 }
 
-foreach {name device w l row slot} $devices {
-    if {$row in {p n}} {
-        set supply [expr {$row eq "p" ? "vdd" : "vss"}]
-        foreach instance [expr {$slot == 0 ? $name : [list ${name}_p ${name}_n]}] {
-            lappend pinsof($supply) [list $instance b]
-        }
-    }
+foreach instance [array names at] {
+    set row $rowof([lindex $at($instance) 0])
+    if {$row eq "p"} { lappend pinsof(vdd) [list $instance b] }
+    if {$row eq "n"} { lappend pinsof(vss) [list $instance b] }
 }
 
-set channels {nbot ngate pgate ptop}
-foreach ch $channels { set tracks($ch) {} }
+# x of every pin and link in each channel a net reaches
 foreach net $order {
-    set used {}
+    set reach($net) [dict create]
+    set links {}
     foreach pin $pinsof($net) {
         lassign $pin instance term
-        if {$term eq "link"} continue
-        set device [regsub {_[pn]$} $instance ""]
-        lappend used [channel $rowof($device) $term]
+        set x [pinx $instance $term]
+        if {[string match @* $term]} { lappend links $x; continue }
+        set row $rowof([lindex $at($instance) 0])
+        dict lappend reach($net) [channel $row $term] $x
+        if {$row in {r c}} { set rises([channel $row $term],$net) 1 }
     }
-    if {$used eq {}} { set used pgate }
-    foreach ch $channels {
-        if {$ch in $used} { lappend tracks($ch) $net }
+    if {[dict size $reach($net)] > 1} {
+        if {$links eq {}} { error "$net reaches [dict keys $reach($net)] and has no link" }
+        foreach ch [dict keys $reach($net)] { dict lappend reach($net) $ch {*}$links }
     }
+    set linksof($net) $links
+}
+
+# Each link is one metal4 column over the channels it joins and the rows
+# between them.
+set channels {nbot ngate pgate ptop}
+foreach net $order {
+    set reached [lmap ch [dict keys $reach($net)] { lsearch $channels $ch }]
+    set reachspan($net) [list [tcl::mathfunc::min {*}$reached] [tcl::mathfunc::max {*}$reached]]
+}
+foreach net $order {
+    foreach other $order {
+        if {$other eq $net} continue
+        lassign $reachspan($net) lo hi
+        lassign $reachspan($other) olo ohi
+        if {$lo > $ohi || $olo > $hi} continue
+        foreach a $linksof($net) {
+            foreach b $linksof($other) {
+                if {abs($a - $b) < [u 0.8]} { error "links of $net and $other collide at [expr {$a / 200.0}]" }
+            }
+        }
+    }
+}
+
+# ==============================================================================
+# Tracks
+# ==============================================================================
+# Nets whose spans do not overlap share a metal2 track, so the mirrored nets
+# of the two halves mostly share one. Nets with resistor or capacitor pins take
+# the tracks nearest their row, so that the metal3 risers end before they
+# reach the via stacks of the links.
+
+foreach ch $channels {
+    set spans {}
+    foreach net $order {
+        if {![dict exists $reach($net) $ch]} continue
+        set xs [dict get $reach($net) $ch]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - [u 0.25]}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + [u 0.25], $x1 + [u 1.0])}]
+        lappend spans [list $net $x1 $x2 [info exists rises($ch,$net)]]
+    }
+    set ends {}
+    foreach group {1 0} {
+        set first [llength $ends]
+        foreach span [lsort -integer -index 1 $spans] {
+            lassign $span net x1 x2 rising
+            if {$rising != $group} continue
+            set track $first
+            while {$track < [llength $ends] && [lindex $ends $track] + [u $trackgap] > $x1} { incr track }
+            if {$track == [llength $ends]} { lappend ends $x2 } else { lset ends $track $x2 }
+            set trackof($ch,$net) $track
+            set spanof($ch,$net) [list $x1 $x2]
+        }
+    }
+    set count($ch) [llength $ends]
 }
 
 # ==============================================================================
 # Floor plan
 # ==============================================================================
-# Rows and channels stack from the bottom. Transistors and resistors abut so
-# that neighbouring guard rings share a strip.
+# Rows and channels stack from the bottom. The capacitor pins need a drop on
+# metal4 beside their plates, on the r row's upper side and the c row's lower
+# side.
 
-proc height {name} {
-    lassign [dict get $::cell($name) bbox] x1 y1 x2 y2
-    expr {$y2 - $y1}
+proc height {row} {
+    set tallest 0
+    foreach key [array names ::cellat $row,*] {
+        lassign [dict get $::cellat($key) bbox] x1 y1 x2 y2
+        set tallest [expr {max($tallest, $y2 - $y1)}]
+    }
+    return $tallest
 }
 
 set y 0
 foreach band {r nbot n ngate pgate p ptop c} {
     if {$band in $channels} {
-        set count [llength $tracks($band)]
-        set top [expr {$y + [u $margin] + ($count - 1) * [u $pitch] + [u 0.15]}]
-        foreach net $tracks($band) {
-            set tracky($band,$net) $top
-            set top [expr {$top - [u $pitch]}]
+        set base [expr {$y + [u $margin] + [u 0.15]}]
+        set top [expr {$base + ($count($band) - 1) * [u $pitch]}]
+        foreach net $order {
+            if {![info exists trackof($band,$net)]} continue
+            set offset [expr {$trackof($band,$net) * [u $pitch]}]
+            set tracky($band,$net) [expr {$band eq "nbot" ? $base + $offset : $top - $offset}]
         }
-        set y [expr {$y + 2 * [u $margin] + ($count - 1) * [u $pitch] + [u 0.3]}]
+        set y [expr {$y + 2 * [u $margin] + ($count($band) - 1) * [u $pitch] + [u 0.3]}]
         if {$band eq "ptop"} { set y [expr {$y + [u $viadrop]}] }
         continue
     }
-    set tallest 0
-    foreach {name device w l row slot} $devices {
-        if {$row eq $band} { set tallest [expr {max($tallest, [height $name])}] }
-    }
-    if {$band eq "c"} {
-        set rowy(c) $y
-    } else {
-        set rowy($band) [expr {$y + $tallest / 2}]
-    }
-    set y [expr {$y + $tallest}]
-}
-
-foreach band {r n p c} {
-    set edge [expr {$band eq "c" ? [u $capgap] / 2 : 0}]
-    foreach {name device w l row slot} [lsort -integer -stride 6 -index 5 $devices] {
-        if {$row ne $band} continue
-        set info $cell($name)
-        if {$slot == 0} {
-            set x($name) 0
-            set edge [dict get $info right]
-        } elseif {$band eq "c"} {
-            lassign [dict get $info bbox] x1 y1 x2 y2
-            set x($name) [expr {$edge - $x1}]
-            set edge [expr {$x($name) + $x2 + [u $capgap]}]
-        } else {
-            set x($name) [expr {$edge - [dict get $info left]}]
-            set edge [expr {$x($name) + [dict get $info right]}]
-        }
-    }
+    set tall [height $band]
+    set rowtop($band) [expr {$y + $tall}]
+    set rowy($band) [expr {$y + $tall / 2}]
+    set y [expr {$y + $tall}]
+    if {$band eq "r"} { set y [expr {$y + [u $viadrop]}] }
 }
 
 # ==============================================================================
 # Placement
 # ==============================================================================
+# Capacitors sit against the channel they are wired to, the others on their
+# row's centre line.
 
-proc place {instance name side} {
-    set info $::cell($name)
-    set y $::rowy($::rowof($name))
-    if {$::rowof($name) eq "c"} {
-        set y [expr {$y - [lindex [dict get $info bbox] 1]}]
-    }
-    set x [expr {$side eq "p" ? -$::x($name) : $::x($name)}]
-    set orient [expr {$side eq "p" ? "h" : "0"}]
-    box values 0 0 0 0
-    set made [getcell [dict get $info cell] $orient child 0 0 parent $x $y]
-    select cell $made
-    identify $instance
-    set ::at($instance) [list $name $x $y [expr {$side eq "p" ? -1 : 1}]]
-
+foreach instance [lsort [array names at]] {
+    lassign $at($instance) name side k
+    set info $cell($name)
+    set row $rowof($name)
     lassign [dict get $info bbox] x1 y1 x2 y2
-    set row $::rowof($name)
-    set box [list [expr {$x - max(abs($x1), abs($x2))}] [expr {$y + $y1}] [expr {$x + max(abs($x1), abs($x2))}] [expr {$y + $y2}]]
-    if {[info exists ::extent($row)]} { set box [bounds [list $box $::extent($row)]] }
-    set ::extent($row) $box
-}
+    set y $rowy($row)
+    if {$row eq "c"} { set y [expr {$rowtop(c) - [height c] - $y1}] }
+    if {$row eq "r" && [dict get $info kind] eq "cap"} { set y [expr {$rowtop(r) - $y2}] }
+    set yof($instance) $y
 
-foreach {name device w l row slot} $devices {
-    if {$slot == 0} {
-        place $name $name n
-    } else {
-        place ${name}_p $name p
-        place ${name}_n $name n
-    }
+    box values 0 0 0 0
+    set placed [getcell [dict get $info cell] [expr {$side < 0 ? "h" : "0"}] child 0 0 parent $xof($instance) $y]
+    select cell $placed
+    identify $instance
+
+    set box [list [expr {$xof($instance) - max(abs($x1), abs($x2))}] [expr {$y + $y1}] \
+                  [expr {$xof($instance) + max(abs($x1), abs($x2))}] [expr {$y + $y2}]]
+    if {[info exists extent($row)]} { set box [bounds [list $box $extent($row)]] }
+    set extent($row) $box
 }
 select clear
 
@@ -367,18 +483,17 @@ select clear
 rect nwell {*}$extent(p)
 
 proc where {instance term} {
-    lassign $::at($instance) name x y sign
-    if {$term eq "link"} { return [list $x $y] }
+    set name [lindex $::at($instance) 0]
     lassign [dict get $::cell($name) pin $term] px py
-    list [expr {$x + $sign * $px}] [expr {$y + $py}]
+    list [expr {$::xof($instance) + $::signof($instance) * $px}] [expr {$::yof($instance) + $py}]
 }
 
 # ==============================================================================
 # Wiring
 # ==============================================================================
-# Each net has a metal2 track in every channel it reaches. Transistor pins drop
-# to it on metal1, resistor and capacitor pins on metal3, and metal3 links join
-# the tracks of one net over the device named in the connection list.
+# Transistor pins drop to their track on metal1, resistor and capacitor pins
+# on metal3, and metal4 links join the tracks of one net over the device named
+# in the connection list.
 
 proc stub {x y ty} {
     rect metal1 [expr {$x - [u 0.13]}] $y [expr {$x + [u 0.13]}] $ty
@@ -394,61 +509,50 @@ proc riser {x y rx ty} {
 }
 
 foreach net $order {
-    set reach [dict create]
-    set links {}
     foreach pin $pinsof($net) {
         lassign $pin instance term
-        lassign [where $instance $term] px py
-        if {$term eq "link"} { lappend links $px; continue }
+        if {[string match @* $term]} continue
         set name [lindex $at($instance) 0]
-        set sign [lindex $at($instance) 3]
         set row $rowof($name)
-        set ch [channel $row $term]
-        set ty $tracky($ch,$net)
-        switch $row {
-            p - n { stub $px $py $ty }
-            r {
-                set rx [expr {$px + $sign * [u [expr {$term eq "t" ? -0.37 : 0.37}]]}]
-                riser $px $py $rx $ty
-                set px $rx
-            }
-            c {
+        set ty $tracky([channel $row $term],$net)
+        lassign [where $instance $term] px py
+        switch [dict get $cell($name) kind] {
+            pfet - nfet { stub $px $py $ty }
+            res { riser $px $py [pinx $instance $term] $ty }
+            cap {
+                set dir [expr {$row eq "c" ? -1 : 1}]
                 if {$term eq "b"} {
-                    rect metal3 [expr {$px - [u 0.17]}] $ty [expr {$px + [u 0.17]}] [expr {$py + [u 0.3]}]
+                    rect metal3 [expr {$px - [u 0.17]}] $ty [expr {$px + [u 0.17]}] [expr {$py - $dir * [u 0.3]}]
                 } else {
-                    set vy [expr {$py - [u $viadrop]}]
-                    rect metal4 [expr {$px - [u 0.2]}] $vy [expr {$px + [u 0.2]}] [expr {$py + [u 0.5]}]
+                    set vy [expr {$py + $dir * [u $viadrop]}]
+                    rect metal4 [expr {$px - [u 0.2]}] $vy [expr {$px + [u 0.2]}] [expr {$py - $dir * [u 0.5]}]
                     via3 $px $vy
                     rect metal3 [expr {$px - [u 0.17]}] $ty [expr {$px + [u 0.17]}] $vy
                 }
                 via2 $px $ty
             }
         }
-        dict lappend reach $ch $px
     }
 
     # links across channels
-    set used [dict keys $reach]
-    foreach ch $channels {
-        if {[info exists tracky($ch,$net)] && $ch ni $used} { dict set reach $ch {} }
-    }
-    if {[dict size $reach] > 1} {
-        if {$links eq {}} { error "$net reaches [dict keys $reach] and has no link" }
+    if {[dict size $reach($net)] > 1} {
         set ys {}
-        dict for {ch xs} $reach { lappend ys $tracky($ch,$net) }
-        foreach lx $links {
-            rect metal3 [expr {$lx - [u 0.17]}] [tcl::mathfunc::min {*}$ys] [expr {$lx + [u 0.17]}] [tcl::mathfunc::max {*}$ys]
-            foreach ty $ys { via2 $lx $ty }
-            foreach ch [dict keys $reach] { dict lappend reach $ch $lx }
+        foreach ch [dict keys $reach($net)] { lappend ys $tracky($ch,$net) }
+        foreach lx $linksof($net) {
+            rect metal4 [expr {$lx - [u 0.2]}] [tcl::mathfunc::min {*}$ys] [expr {$lx + [u 0.2]}] [tcl::mathfunc::max {*}$ys]
+            # the pad brings the stacked vias up to the metal3 minimum area
+            foreach ty $ys {
+                via2 $lx $ty
+                via3 $lx $ty
+                centred metal3 $lx $ty 0.40 0.62
+            }
         }
     }
 
     # tracks
-    dict for {ch xs} $reach {
-        if {$xs eq {}} { set xs [list [lindex $extent(p) 0]] }
+    foreach ch [dict keys $reach($net)] {
+        lassign $spanof($ch,$net) x1 x2
         set ty $tracky($ch,$net)
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - [u 0.25]}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + [u 0.25], $x1 + [u 1.0])}]
         rect metal2 $x1 [expr {$ty - [u 0.15]}] $x2 [expr {$ty + [u 0.15]}]
         if {![info exists label($net)]} { set label($net) [list $x1 $ty] }
     }

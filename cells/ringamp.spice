@@ -42,9 +42,6 @@ XMrnn cnn   az   vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0
 XMonn cnn   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire estimates
-Cwop  outp  vss  8f
-Cwon  outn  vss  8f
-Cwmb  modeb vss  3f
 
 .ends ringamp
 
@@ -93,10 +90,5 @@ XM3p  out bp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5  ad=1.74 as=1.74
 XM3n  out bn   vss vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * wire estimates
-Cwg   g   vss  1f
-Cwd1  d1  vss  1f
-Cwbp  bp  vss  2f
-Cwbn  bn  vss  2f
-Cwx   x   vss  20f
 
 .ends ringamp_half

@@ -10,7 +10,7 @@ MODES    := 0 1
 
 include mk/logic.mk
 
-.PHONY: all results blocks op noise timing unit test test-timing clean
+.PHONY: all results blocks op loopgain noise timing crossings unit test test-timing clean
 .PHONY: layout layout-picture
 
 all: results
@@ -35,14 +35,41 @@ blocks:
 	    $(SIM) $(EXTRA) $$bench --corner tt || exit 1; \
 	done
 
+CORNERS := tt,ss_cold,ff_hot
+
 op:
-	@$(SIM) $(EXTRA) ringamp_op --corner tt --schematic --at mode=0,1
+	@$(SIM) $(EXTRA) ringamp_op --corner $(CORNERS) --schematic --at mode=0,1
+
+loopgain:
+	@$(SIM) $(EXTRA) loopgain_int1 loopgain_int2 --corner $(CORNERS) --schematic --at mode=0,1
 
 noise:
-	@$(SIM) $(EXTRA) noise_int1 --corner tt --at mode=0,1
+	@$(SIM) $(EXTRA) noise_int1 --corner $(CORNERS) --schematic --at mode=0,1
 
 timing:
 	@$(SIM) $(EXTRA) timing --corner tt --at mode=0,1
+
+# ==============================================================================
+# Crossings of the specification's ranges
+# ==============================================================================
+# Slow and cold at the high supply, fast and hot at the low supply, and the
+# passives at both ends against typical transistors. Each block's shortest
+# bench runs once; settle_int1 runs on the drawn ring amplifier.
+
+CROSS_BENCHES := switch_tg_tb comparator_tb clockgen_tb
+CROSS_AMP     := ringamp_op loopgain_int1 loopgain_int2
+
+crossings: layout
+	@for bench in $(CROSS_BENCHES) settle_int1; do \
+	    $(SIM) $(EXTRA) $$bench --corner ss_cold --at vdd=1.98 --out build/crossings/$$bench-ss198 || exit 1; \
+	    $(SIM) $(EXTRA) $$bench --corner ff_hot --at vdd=1.62 --out build/crossings/$$bench-ff162 || exit 1; \
+	    $(SIM) $(EXTRA) $$bench --corner tt_rc_high,tt_rc_low --out build/crossings/$$bench-rc || exit 1; \
+	done
+	@for bench in $(CROSS_AMP); do \
+	    $(SIM) $(EXTRA) $$bench --corner ss_cold --schematic --at vdd=1.98 --at mode=0,1 --out build/crossings/$$bench-ss198 || exit 1; \
+	    $(SIM) $(EXTRA) $$bench --corner ff_hot --schematic --at vdd=1.62 --at mode=0,1 --out build/crossings/$$bench-ff162 || exit 1; \
+	    $(SIM) $(EXTRA) $$bench --corner tt_rc_high,tt_rc_low --schematic --at mode=0,1 --out build/crossings/$$bench-rc || exit 1; \
+	done
 
 # ==============================================================================
 # Ring amplifier layout
@@ -71,7 +98,7 @@ test-timing:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: unit
+test: unit layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:

@@ -24,8 +24,8 @@ cd build/layout
 #   name   device             w       l       row  slot
 set devices {
     mmp    pfet_01v8          0.84    0.15    p    0
-    m1p    pfet_01v8_lvt      1.25    0.35    p    1
-    mazp   pfet_01v8_lvt      2       0.35    p    2
+    mazp   pfet_01v8_lvt      2       0.35    p    1
+    m1p    pfet_01v8_lvt      1.25    0.35    p    2
     m2p    pfet_01v8_lvt      2.5     0.35    p    3
     m3p    pfet_01v8_lvt      6       0.5     p    4
     menp   pfet_01v8_lvt      2       0.35    p    5
@@ -35,8 +35,8 @@ set devices {
     mqpn   pfet_01v8_lvt      0.42    0.35    p    9
     mopn   pfet_01v8_lvt      0.42    0.35    p    10
     mmn    nfet_01v8          0.42    0.15    n    0
-    m1n    nfet_01v8_lvt      0.5     0.2     n    1
-    mazn   nfet_01v8_lvt      1       0.15    n    2
+    mazn   nfet_01v8_lvt      1       0.15    n    1
+    m1n    nfet_01v8_lvt      0.5     0.2     n    2
     m2n    nfet_01v8_lvt      1       0.2     n    3
     m3n    nfet_01v8          1.5     0.15    n    4
     menn   nfet_01v8_lvt      1       0.15    n    5
@@ -67,22 +67,22 @@ set devices {
 #   net    pins                                              link
 set nets {
     inn    {coff.b ccpp.t ccpn.t}                            coff.b
-    g_p    {coff.t mazn.d mazp.d m1n.g m1p.g}                m1n
-    d1_p   {mazn.s mazp.s m1n.d m1p.d m2p.g m2n.g}           mazn
+    g_p    {coff.t mazn.s mazp.s m1n.g m1p.g}                mazn.s
+    d1_p   {mazn.d mazp.d m1n.d m1p.d m2p.g m2n.g}           m2n.s
     bp_p   {m2p.d menp.s m3p.g}                              m3p
     bn_p   {menn.s m2n.d m3n.g}                              m3n
     s1_p   {rbt.t menp.d}                                    menn
     s2_p   {rbt.b rat.t mmdp.s}                              mmdn
-    s3_p   {rat.b rab.t mmdn.s mmdp.d}                       mqpp
+    s3_p   {rat.b rab.t mmdn.s mmdp.d}                       mmdp
     s4_p   {rab.b rbb.t mmdn.d}                              -
     s5_p   {rbb.b menn.d}                                    -
-    outp   {m3p.d m3n.d mspp.s mqpp.s}                       m2n
+    outp   {m3p.d m3n.d mspp.s mqpp.s}                       -
     outn   {mspn.s mqpn.s}                                   mopp
     cpp    {ccpp.b mspp.d mqpp.d mrpp.d mopp.d}              ccpp
     cpn    {ccpn.b mspn.d mqpn.d mrpn.d mopn.d}              mrpn
     vcm    {mrpp.s mopp.s mrpn.s mopn.s}                     ccpp.t
     mode   {mmp.g mmn.g mmdp.g}                              mmp
-    modeb  {mmp.d mmn.d mmdn.g}                              mspp
+    modeb  {mmp.d mmn.d mmdn.g}                              mqpp
     az     {mazn.g mrpp.g mrpn.g}                            -
     azb    {mazp.g mopp.g mopn.g}                            -
     en     {menn.g mspp.g mspn.g}                            -
@@ -219,6 +219,10 @@ proc make {device w l row} {
             set offset [expr {([lindex $capm 2] - [lindex $capm 0]) / 4}]
             dict set info pin t [list [expr {$x - $offset}] [lindex $capm $edge]]
             dict set info pin b [list [expr {$x + $offset}] [lindex $plate $edge]]
+
+            # The offset capacitor's top plate is the first-stage gate, so its
+            # pin goes to the corner next to the gate's link to keep that net short.
+            if {$row eq "c"} { dict set info pin t [list [expr {[lindex $capm 0] + [u 0.6]}] [lindex $capm $edge]] }
         }
     }
     return $info
@@ -384,9 +388,32 @@ foreach net $order {
 # Tracks
 # ==============================================================================
 # Nets whose spans do not overlap share a metal2 track, so the mirrored nets
-# of the two halves mostly share one. Nets with resistor or capacitor pins take
-# the tracks nearest their row, so that the metal3 risers end before they
-# reach the via stacks of the links.
+# of the two halves mostly share one. Each channel's tracks fill in groups of
+# net patterns, listed from the transistor row outwards, and each group starts
+# a fresh track. A star stands for the nets not named, a plus for those of them
+# with resistor or capacitor pins, which go farthest out so that their metal3
+# risers end before they reach the via stacks of the links.
+#
+# The first-stage outputs (d1) take the tracks next to their own row, with a
+# quiet net beside them, and the outputs lie several tracks away. About 1 fF
+# from an output back to d1 closes a positive loop around the second and
+# third stages, and the amplifier rings.
+
+set stacks {
+    nbot    {d1_? modeb {g_? bn_?} vcm * vss s?_? +}
+    ngate   {* +}
+    pgate   {* +}
+    ptop    {d1_? vdd {g_? bp_?} s?_? modeb vcm * +}
+}
+
+proc group {net groups} {
+    foreach group $groups {
+        foreach pattern $group {
+            if {$pattern ni {* +} && [string match $pattern $net]} { return $group }
+        }
+    }
+    return ""
+}
 
 foreach ch $channels {
     set spans {}
@@ -394,15 +421,22 @@ foreach ch $channels {
         if {![dict exists $reach($net) $ch]} continue
         set xs [dict get $reach($net) $ch]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - [u 0.25]}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + [u 0.25], $x1 + [u 1.0])}]
-        lappend spans [list $net $x1 $x2 [info exists rises($ch,$net)]]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + [u 0.25]}]
+        set grow [expr {max(0, [u 1.0] - ($x2 - $x1)) / 2}]
+        lappend spans [list $net [expr {$x1 - $grow}] [expr {$x2 + $grow}]]
     }
+    set groups [dict get $stacks $ch]
+
+    # from the far side inwards
     set ends {}
-    foreach group {1 0} {
+    foreach group [lreverse $groups] {
         set first [llength $ends]
         foreach span [lsort -integer -index 1 $spans] {
-            lassign $span net x1 x2 rising
-            if {$rising != $group} continue
+            lassign $span net x1 x2
+            set own [group $net $groups]
+            if {$group eq "*" || $group eq "+"} {
+                if {$own ne "" || [info exists rises($ch,$net)] != ($group eq "+")} continue
+            } elseif {$own ne $group} continue
             set track $first
             while {$track < [llength $ends] && [lindex $ends $track] + [u $trackgap] > $x1} { incr track }
             if {$track == [llength $ends]} { lappend ends $x2 } else { lset ends $track $x2 }

@@ -220,8 +220,8 @@ proc make {device w l row} {
             dict set info pin t [list [expr {$x - $offset}] [lindex $capm $edge]]
             dict set info pin b [list [expr {$x + $offset}] [lindex $plate $edge]]
 
-            # The offset capacitor's top plate is the first-stage gate, so its
-            # pin goes to the corner next to the gate's link to keep that net short.
+            # The offset capacitor's top plate is the first-stage gate. Its pin
+            # sits at the corner next to the gate's link, which keeps g short.
             if {$row eq "c"} { dict set info pin t [list [expr {[lindex $capm 0] + [u 0.6]}] [lindex $capm $edge]] }
         }
     }

@@ -17,12 +17,12 @@ XTsp   topp sump on off vdd 0 switch_tg wn=0.42 wp=10
 XCsp   topp s2      sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCdp   topp ref     sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XCip   sump yp      sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XClp   yp   0       sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XClp   yp   0       sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
 XTsn   topn sumn on off vdd 0 switch_tg wn=0.42 wp=10
 XCsn   topn s2      sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCdn   topn ref     sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XCin   sumn yn      sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCln   yn   0       sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCln   yn   0       sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
 Rs2    s2   vcm     1k
 XKp    0 yp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XKn    0 yn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -21,7 +21,7 @@ Xtcp   topp vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=2                 $ sma
 Xtsp   topp sump ph1e ph1eb vdd vss switch_tg wn=0.42 wp=10                $ ends the charge transfer
 Xsump  sump vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=10                $ virtual ground at VCM for the auto-zero
 XCip   sump y2p       sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85             $ Ci2 200 fF
-XClp   y2p  vss       sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5             $ CL2 0.6 pF, damps the second loop with 100 fF Ccm
+XClp   y2p  vss       sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7             $ CL2 1.2 pF, damps the second loop against the drawn amplifier
 
 * N side
 Xsyn   y1n  s2n  ph2  ph2b  vdd vss switch_tg wn=1    wp=2
@@ -34,7 +34,7 @@ Xtcn   topn vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=2
 Xtsn   topn sumn ph1e ph1eb vdd vss switch_tg wn=0.42 wp=10
 Xsumn  sumn vcm  ph2e ph2eb vdd vss switch_tg wn=0.42 wp=10
 XCin   sumn y2n       sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCln   y2n  vss       sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCln   y2n  vss       sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
 
 * bottom plates of Cs2 joined in phase 1
 * Joining them, rather than taking each to VCM, passes the differential charge

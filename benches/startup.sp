@@ -65,7 +65,10 @@ CLw    DOUT 0 20f
 
 Xdut   INP INN VREFP VREFN VCM CLK MODE DOUT VDD 0 tahra
 
-.tran {tclk/20} {tstop} uic
+* Steps above about 1 ns sustain a numerical common-mode wobble of some
+* 50 mV in the second integrator, which the settling test then reads as a
+* late start, so the step is held to 0.5 ns in both modes.
+.tran {tclk/20} {tstop} 0 0.5n uic
 
 .control
 save v(clk) v(vdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcm) v(vrefp) v(vrefn) v(mode) v(inp) v(inn) v(dout)

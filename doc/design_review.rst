@@ -17,7 +17,14 @@ made to the plan (common-mode feedback on the summing nodes, top-plate
 switches on the early phases, the enable and MODE switches in the dead-zone
 string, the DAC latch's outputs and the measurement windows) were reviewed
 again in the same way, from the specification and the amended plan only, and
-added findings A1 to A4. Each finding is listed in the next table with the
+added findings A1 to A4. A review of the first transistor-level build against
+its runs added cases C1 to C10. The redesign that followed (low-threshold
+first stages, a long low-threshold output PMOS, a symmetric string,
+transmission-gate switches in the amplifier, a larger CL2, switches sized for
+ss_cold and the comparator clock taken from ph1e) was reviewed once more from
+the specification, the plan and a written list of these changes only, by
+rebuilding the amplifier from that list and working cases through it, which
+added findings B1 to B6. Each finding is listed in the next table with the
 case that fails, its severity, the change made (or the reason for none) and the
 test or run that covers it. A run named here is a signoff row unless it says
 otherwise.
@@ -186,3 +193,173 @@ otherwise.
      - No circuit change: the benches skip 16 phases before measuring, and
        the first reading window starts 66 clocks after its segment begins.
      - settle_int2 (16 phases of warm-up); dc and ripple readings
+   * - C1
+     - At ss_cold the first loop of the first build was unstable: bp and bn
+       rang from rail to rail with a period near 5 ns, and the steps were
+       0.1 V where 0.4 V were asked, so readings were off by 7 to 10 %FS.
+     - serious
+     - The first two stages are low-threshold devices, which keep 0.46 V of
+       overdrive at ss_cold where standard inverters sat in subthreshold. The
+       auto-zero switch is a transmission gate that zeroes 1 pF within the
+       phase at ss_cold. The first loop still creeps at ss_cold (settle_int1
+       5.08 mV, tail 2.95 mV on the extracted cell) and its small-signal
+       phase margin there is 28 deg in fast mode.
+     - loopgain_int1 at every corner (``make loopgain``); settle_int1,
+       int1_stable_fast and the dc rows at ss_cold (open list for the first
+       two)
+   * - C2
+     - At ff_hot the third stage held its balance more than 10 mV away from
+       the stored trip point, ringamp_op printed empty figures, and the first
+       loop's common mode sat 62 mV high.
+     - serious
+     - Stages 1 and 2 share type, length and P/N ratio, so the auto-zero
+       centres the second stage at every corner; the third-stage PMOS is a
+       0.5 um low-threshold device that turns off at ff_hot. ringamp_op sweeps
+       50 mV and finds its balance at every corner and crossing, and a measure
+       that finds nothing fails the run. On the extracted cell the first
+       integrator's common mode at ff_hot is still 78.7 mV (13.3 mV on the
+       schematic), from the wiring at d1 and the string nodes.
+     - ``make op`` at every corner and crossing; int1_cm_fast and
+       int1_cm_precise at ff_hot (open list)
+   * - C3
+     - At tt the first integrator's last approach was a single-pole creep
+       with a time constant near 4 ns, 0.8 mV from its end value at 20 ns.
+     - serious
+     - The redesigned chain gives a 48 MHz crossover with 80 deg at tt, and
+       the Cs2 top-plate reset switch was made small, whose charge had kicked
+       y1 at the end of the phase. settle_int1 at tt is 0.44 mV on the
+       extracted cell and 0.41 mV on the schematic, against 0.4 mV.
+     - settle_int1 (open list, three attempts in the design notes, section 4)
+   * - C4
+     - At ss_cold MODE changed the idle current by 4 % (0.175 and 0.169 uA),
+       and the dead zone moved with the supply.
+     - serious
+     - With the redesigned stages MODE moves the idle current by 1.9 times at
+       ss_cold (0.055 and 0.029 uA) and 3.4 times at tt. The self-biased
+       string does not hold the plan's spread: the fast-mode idle current runs
+       from 0.055 uA (ss_cold) to 1.92 uA (ff_hot), and at ss with 1.98 V it
+       falls to 0.0013 uA with a 1.2 MHz crossover.
+     - ``make op`` and ``make crossings`` (recorded in the design notes);
+       the crossing is on the open list
+   * - C5
+     - The common-mode plates switched through single low-threshold PMOS
+       devices with almost no gate drive at ss_cold.
+     - moderate
+     - All eight common-mode switches are transmission gates.
+     - int1_cm_* and int2_cm_* at ss_cold
+   * - C6
+     - The dc, fullscale and ripple figures compared readings with levels
+       written into the script, so a deck run at another level printed a wrong
+       error.
+     - moderate
+     - Each figure takes its expected reading from the recorded input over
+       the reading window and fails on a moving input, a zero segment off
+       zero, unmatched ripple pairs or levels whose signs do not fit the
+       figure names.
+     - tests/test_readout.py (records at +0.4 and -0.3 FS, swapped segment
+       orders, worst taken in both orders, garbled records)
+   * - C7
+     - The in-band amplifier noise left the fast-mode SNDR at about 68.9 dB
+       against 68.
+     - moderate
+     - The noise is estimated at every corner (design notes, section 5). At
+       tt the amplifier line is 80.9 dB (implied SNDR 69.0 dB), but at ss_cold
+       and ff_hot it is 67.6 and 73.7 dB (65.4 and 68.0 dB), below 68.5 dB,
+       and follows the loop's small-signal spread.
+     - ``make noise``; sndr_fast once the loop model exists (open list)
+   * - C8
+     - comparator_tb gave the comparator 1 ns between a sharp clock and ph2,
+       while the clock generator gives 0.46 to 0.79 ns through the phc
+       inverter, so small decisions ended after ph2 rose at ss_cold.
+     - moderate
+     - phc rises as ph1e falls, and comparator_tb is driven by the clock
+       generator with the comparator as phc's load; a 30 uV case counts late
+       decisions and gives the slack, at least 0.44 ns at every corner and
+       crossing.
+     - comparator_tb at every corner and crossing (block rows in
+       benches/characterise.toml)
+   * - C9
+     - The startup deck started from an operating point solved with VDD at 0
+       and the bench sources applied, so internal nodes started charged.
+     - moderate
+     - Every node starts at 0 V and the bench's supply, references, inputs
+       and clock ramp together, with a 0.5 ns step limit. Fast mode settles
+       with the supply at every corner. Precise mode does at tt and ss_cold,
+       and at ff_hot waits on the first integrator's common mode.
+     - startup_fast and startup_precise at every corner (startup_precise at
+       ff_hot on the open list)
+   * - C10
+     - CI took about 3.3 core-hours, of which dc was 1.6 h and ripple 0.9 h,
+       and must end within 120 minutes on 2 cores.
+     - serious
+     - The whole-modulator benches run at reltol 1.5e-3, which moved the dc
+       readings at tt by 0.009 %FS or less against 1e-3; reltol 2e-3 moved
+       them by 0.034 %FS and was not taken. CI's wall and CPU time are
+       recorded in the design notes, section 6.
+     - the recorded CPU time of a whole ``.ci/run``
+   * - B1
+     - At -40 C with a 1.98 V supply the second stage runs in triode with
+       0.6 V of overdrive, its string drop grows with it, and both
+       third-stage devices are driven deep into cut-off: the fast-mode idle
+       current falls to a few nA, the dead zone widens to several mV and its
+       residual depends on the step's sign, which acts as a gain error of 0.2
+       to 0.4 %FS at -0.5 FS. No sign-off corner pairs cold with a high
+       supply.
+     - serious
+     - Not changed. The string drop follows the second stage's drive, which is
+       the limit of the self-biased scheme (design notes, section 3.3). A
+       string partly in the second stage's sources, or a regulation of the
+       string against a replica third stage, is the proposed fix for the next
+       revision.
+     - ``make crossings`` at ss, -40 C, 1.98 V (loop crossover 1.2 MHz,
+       idle 1.3 nA in fast mode, recorded in the design notes, section 8);
+       the open list's crossing_cold_high_supply
+   * - B2
+     - At ss_cold the MODE and enable switches' on-resistance is a large part
+       of the string, so MODE changes the string by far less than its
+       resistors would.
+     - moderate
+     - Not changed. On the project's schematic MODE still moves the idle
+       current by 1.9 times at ss_cold (0.055 and 0.029 uA), and wider
+       switches put more capacitance on the string nodes, whose wiring
+       already limits the second loop (design notes, section 11). The
+       switches are re-sized with the string itself (B1).
+     - ``make op`` at ss_cold
+   * - B3
+     - At ff_hot the 0.5 um low-threshold third-stage PMOS leaks tens of nA
+       at zero gate drive through the 97 ns hold of precise mode, a leak of
+       about 2e-3 per clock, worth about 0.1 %FS at -0.5 FS.
+     - moderate
+     - Not changed. The dc rows measure the whole error at ff_hot in both
+       modes, and the first integrator's common mode in precise mode at
+       ff_hot (120 mV on the extracted cell) is on the open list. A header
+       switch in series with the third-stage PMOS is the remedy if the dc
+       rows need it.
+     - dc_*_precise and int1_cm_precise at ff_hot
+   * - B4
+     - At ff_hot the second and third stages balance 12 to 16 mV above the
+       first stage's stored trip point, so both summing nodes sit above VCM
+       and every clock pumps common-mode charge into Ci1 and Ci2.
+     - moderate
+     - Not changed beyond the matched first two stages. The common-mode
+       feedback puts 2 Ccm (200 fF) times the error on each summing node per
+       clock; the first integrator settles at 78.7 mV in fast mode and
+       120 mV in precise mode at ff_hot on the extracted cell, which is on
+       the open list.
+     - int1_cm_fast and int1_cm_precise at ff_hot
+   * - B5
+     - The precise-mode power of a ring amplifier is about 182 uW, not the
+       plan's 150 uW, so the margin to the 0.5 mW limit is near 11 %.
+     - minor
+     - No circuit change; the power rows measure the whole modulator at tt.
+     - power_precise
+   * - B6
+     - The plan's CI budget of about 22,700 whole-modulator clocks at 0.5 s
+       already reaches 3.15 core-hours, before the extracted ring amplifier,
+       the loop model, the agreement runs and the flow are added, and a
+       precise-mode clock costs about 1.4 times a fast one.
+     - moderate
+     - The whole-modulator benches run at reltol 1.5e-3, and the CPU time of
+       a whole ``.ci/run`` is recorded beside its wall time (design notes,
+       section 6). The model, agreement and flow are not built yet.
+     - the recorded CPU time of ``.ci/run``

@@ -9,16 +9,16 @@ Tahra Design Notes
 1. Scope
 ========
 
-These notes record each design failure met while the modulator was first
-built at transistor level, with its cause and its fix, and the estimates that
-the plan asked for. Every figure names the run that made it. All figures come
-from the schematic (kit devices with junction areas and estimated wire loads);
-nothing here has been extracted from a layout. Runs are ``signoff sim`` of a
-bench at the tt corner (1.8 V, 27 C) unless stated otherwise, and were made
-with the netlists as committed alongside these notes.
+These notes record each design failure met while the modulator was built and
+taken through its corners, with its cause and its fix, and the estimates that
+the plan asks for. Every figure names the run that made it and says whether it
+comes from the schematic (kit devices with junction areas and estimated wire
+loads) or from the extracted layout of the ring amplifier, which is the only
+drawn cell. Runs are ``signoff sim`` of a bench, with the corner named. Unless
+a note says otherwise, the netlists are those committed alongside it.
 
-2. Ring amplifier
-=================
+2. Ring amplifier, first build
+==============================
 
 2.1 Rail-to-rail ringing of the first cut
 -----------------------------------------
@@ -101,17 +101,255 @@ Cs2 (y1cm - VCM) into the second summing node (finding A3). The two bottom
 plates are now joined to each other in phase 1, which keeps the differential
 charge and removes the common-mode one, and saves a switch.
 
-3. First integrator settling
+3. Ring amplifier bias over PVT
+================================
+
+3.1 Equations
+-------------
+
+Each half is three inverters. The first is auto-zeroed on Coff, so in the
+integrating phase its input sits at its own trip point plus the loop's error.
+The second drives the dead-zone string Rs between its drains bp and bn, and
+its current at the trip point, I2, sets the string drop. The third stage idles
+with both devices below threshold when
+
+.. code-block:: text
+
+   VDD - VTn3 - |VTp3| + 2 d = I2 Rs           (d: how far each gate sits below threshold)
+   I3 = I0 (W/L)3 exp(-d / (n Ut))             (idle current of each third-stage device)
+   gm3 = I3 / (n Ut)
+
+I2 is an inverter's trip current, so it follows the second stage's own
+overdrive ``VDD - VTn2 - |VTp2|`` to a power between one and two, and the string
+drop follows it, while the drop that the third stage needs follows
+``VDD - VTn3 - |VTp3|`` to the first power. Closed around an integrator with
+feedback factor beta and effective load CL, the loop crosses over at
+
+.. code-block:: text
+
+   wc = beta A1 A2 gm3 / CL
+   PM = 90 deg - atan(wc / p1) - atan(wc / p2)
+
+with A1 and A2 the first two stages' gains and p1, p2 the poles at their
+outputs (d1, and bp with bn). For the first integrator beta is about 0.73 and
+CL about 0.9 pF (Cs2, the two common-mode capacitors, wiring and Ci1 through
+1 - beta); for the second, beta is about 0.35 and CL about 1.5 pF. The
+input-referred dead zone is about 2 d n Ut over A1 A2 in the same units.
+
+3.2 Kit figures
+---------------
+
+The next table gives each device's threshold, taken at a drain current of
+100 nA W/L with 0.9 V across the device, and the res_high_po sheet at the
+three corners. It comes from an operating-point deck of the kit's models at
+each corner (own scratch deck, not committed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt (1.8 V, 27 C)
+     - ss_cold (1.62 V, -40 C)
+     - ff_hot (1.98 V, 85 C)
+   * - nfet_01v8, L 0.15 um
+     - 0.626 V
+     - 0.719 V
+     - 0.549 V
+   * - pfet_01v8, L 0.15 um
+     - 0.623 V
+     - 0.866 V
+     - 0.375 V
+   * - pfet_01v8, L 0.5 um
+     - 0.900 V
+     - 1.049 V
+     - 0.766 V
+   * - nfet_01v8_lvt, L 0.15 um
+     - 0.546 V
+     - 0.662 V
+     - 0.431 V
+   * - pfet_01v8_lvt, L 0.35 um
+     - 0.247 V
+     - 0.501 V
+     - 0.018 V
+   * - pfet_01v8_lvt, L 0.5 um
+     - 0.326 V
+     - 0.568 V
+     - 0.107 V
+   * - res_high_po, 0.35 x 10 um
+     - 10.9 kOhm
+     - 11.7 kOhm
+     - 9.9 kOhm
+
+With standard devices ``VDD - VTn - |VTp|`` is 0.55 V at tt, 0.04 V at ss_cold
+and 1.06 V at ff_hot. At ss_cold every standard inverter of the first cut sat
+at its trip point in subthreshold (2.8 uA for both first two stages of a
+half), its output poles fell far below the loop's crossover, and the first
+loop rang from rail to rail (review case C1). At ff_hot the first and second
+stages had different P/N ratios, so the auto-zero no longer centred the
+second stage and the third stage held its balance more than 10 mV away from
+the stored trip point (C2). In between, MODE changed the idle current by a
+factor of 1.04 at ss_cold, because the string drop was already close to the
+whole supply (C4).
+
+3.3 Chosen scheme
+-----------------
+
+The bias stays self-biased, with the dead zone set by res_high_po and switched
+by MODE:
+
+- Stages 1 and 2 are low-threshold devices, which leaves 0.46 V of
+  ``VDD - VTn - |VTp|`` at ss_cold. They share one type, one length (0.2 um
+  NMOS, 0.35 um PMOS) and one P/N ratio (2.5), so the trip point stored on
+  Coff is also the second stage's at every corner. Stage 1 carries 32 uA at
+  tt, 9 uA at ss_cold and 60 uA at ff_hot.
+- The third stage is a standard NMOS and a long low-threshold PMOS. The pair
+  leaves 0.33 V of string drop at ss_cold, and at ff_hot the 0.5 um PMOS
+  (0.107 V) still turns off, where a 0.35 um one (0.018 V) conducts at zero
+  gate drive. Its 200 uA of slew current at ss_cold brings a 0.4 V step within
+  a few mV in about 7 ns.
+- The string has an enable switch at each end and a MODE switch across a
+  middle segment on each side, a PMOS where the string sits near VDD and an
+  NMOS where it sits near ground, so every switch has full gate drive and both
+  string ends see the same loading.
+- The auto-zero switch and the eight common-mode switches are transmission
+  gates (review case C5).
+
+A replica bias with a current-starved second stage was considered. A current
+source in series with the second stage raises the impedance at bp and bn by
+its own gain, which puts p2 below the crossover, so it was not used. A
+regulation loop against a replica third stage, as in "Process Invariant
+Biasing of Ring Amplifiers Using Deadzone Regulation Circuit" (Venkatachala et
+al., ISCAS 2018), would hold the idle current, but the crossover also carries
+A1 A2 and 1/Ut, which rise by about three times from tt to ss_cold, so it was
+left for a later revision. The self-biased scheme does not hold the plan's
+windows: the idle current spreads by a factor of 35 and the crossover by a
+factor of 5 (sections 3.5 and 3.6).
+
+3.4 Failures met in the redesign
+--------------------------------
+
+- Auto-zero at ss_cold: the single 0.42 um PMOS left the first-stage gate
+  0.8 V off its trip point after the first phase at ss_cold (a time constant
+  near 20 ns on 1 pF), so both outputs of the first integrator collapsed by
+  0.6 V at the start of a run and the common-mode feedback took over 20 clocks
+  to recover (cm_error_mv 225 mV in an own scratch copy of settle_int1 at
+  ss_cold). The transmission gate (1 um NMOS, 2 um PMOS) zeroes 1 pF well
+  within the phase.
+- Common mode from unmatched ratios: a first stage with a P/N ratio of 1.25
+  against 2.5 in the second stage gave 49 mV of first-integrator common mode
+  at tt and 69 to 84 mV at ff_hot (own scratch decks). The systematic offset
+  between the two trip points moves both summing nodes every clock, and the
+  common-mode feedback holds the output at Cs1 times that offset over 2 Ccm.
+- Short low-threshold third-stage PMOS: at ff_hot it idled at 2 to 3 uA and
+  gave a crossover near 700 MHz. The 0.5 um device replaced it.
+- Standard third-stage PMOS: at ss_cold its 0.87 V threshold kept it in
+  subthreshold until the second stage's PMOS turned fully off, which left an
+  asymmetric dead zone of about 8 mV on the pull-up side and a slow creep on
+  every rising step.
+- Kick from the Cs2 top-plate reset: with a 10 um PMOS, its channel charge
+  reached y1 through Cs2 as ph2e fell, and settle_int1 at tt read 2.35 mV, all
+  of it in the last 0.1 ns before the end of the phase. A 2 um PMOS gives
+  0.19 mV (own scratch runs at tt).
+- Second integrator against the drawn cell: its common-mode loop, whose
+  feedback factor is about twice the differential one because 2 Ccm equals
+  Ci2, went into a limit cycle once 9 fF of wiring loaded d1 and 8 to 17 fF
+  each string node (section 11). CL2 is now 1.2 pF.
+
+3.5 Operating point
+-------------------
+
+The ringamp_op bench (``make op``) holds both outputs at VCM, auto-zeroes with
+the summing nodes at VCM, then sweeps each summing node through 50 mV and reads
+the third-stage currents of each half. The idle current is taken where the two
+currents are equal, and the input-referred dead zone is the width of the sweep
+over which both stay below ten times that current. A measure that finds
+nothing fails the run. The next table gives the schematic figures, from
+``signoff sim benches/characterise.toml ringamp_op --corner C --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Idle, fast
+     - Dead zone, fast
+     - Idle, precise
+     - Dead zone, precise
+   * - tt
+     - 0.131 uA
+     - 4.1 mV
+     - 0.038 uA
+     - 4.9 mV
+   * - ss_cold
+     - 0.055 uA
+     - 0.59 mV
+     - 0.029 uA
+     - 0.49 mV
+   * - ff_hot
+     - 1.92 uA
+     - 24.2 mV
+     - 0.95 uA
+     - 27.5 mV
+
+At ff_hot the second stage works in triode with a gain near 3, so the
+ten-times criterion spans a wide input range there. The loop gain in section
+3.6 is the better guide to the dead zone's effect.
+
+3.6 Loop gain
+-------------
+
+The loopgain_int1 and loopgain_int2 benches (``make loopgain``) hold two ring
+amplifier halves with the capacitors and on-switches of one integrator in its
+integrating phase, break the loop at each amplifier input with a differential
+series source, and set the operating point with a large inductor from each
+output to its first-stage gate. They run on the schematic. The next table gives
+the DC loop gain, the crossover and the phase margin, from ``signoff sim
+benches/characterise.toml loopgain_int1 loopgain_int2 --corner C --schematic
+--at mode=0,1``. The second integrator's figures are those with CL2 at 0.6 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load, mode
+     - tt
+     - ss_cold
+     - ff_hot
+   * - first, fast
+     - 62.2 dB, 48 MHz, 80 deg
+     - 78.2 dB, 123 MHz, 28 deg
+     - 55.8 dB, 241 MHz, 60 deg
+   * - first, precise
+     - 62.6 dB, 15 MHz, 86 deg
+     - 78.8 dB, 102 MHz, 40 deg
+     - 56.5 dB, 159 MHz, 72 deg
+   * - second, fast
+     - 52.5 dB, 22 MHz, 84 deg
+     - 69.2 dB, 62 MHz, 34 deg
+     - 45.5 dB, 124 MHz, 65 deg
+   * - second, precise
+     - 53.0 dB, 7 MHz, 88 deg
+     - 69.8 dB, 46 MHz, 54 deg
+     - 46.2 dB, 77 MHz, 76 deg
+
+The crossover spreads by a factor of 5 from tt to ff_hot, and the phase margin
+at ss_cold in fast mode (28 deg) is below what a linear design would accept.
+In transient the ring amplifier does not sit at this small-signal point: once
+its error is inside the dead zone its third stage carries less than the idle
+current, and the first integrator's tail at ss_cold is a slow creep rather
+than ringing (section 4).
+
+4. First integrator settling
 ============================
 
-The settle_int1 row (0.4 mV from 20 ns to the end of the phase) is not met.
-The first integrator approaches its final value from one side: after slewing,
-the second-stage string must climb back from the rail with only the small
-drive that the nearly settled loop gives the first stage, and the third stage
-runs down an exponential current-voltage curve, so the last millivolt creeps
-in over several nanoseconds. Raising the idle current speeds the creep but
-costs phase margin at the same time. Three attempts are recorded here, each a
-settle_int1 run in fast mode at tt.
+The settle_int1 row (0.4 mV from 20 ns to the end of the phase, on the
+extracted ring amplifier) is not met. At tt and ff_hot the first integrator
+settles to within 0.44 and 0.49 mV, and most of what is left is the charge that
+the opening top-plate switches put on y1 in the last nanosecond. At ss_cold it
+approaches from one side: after slewing, the second stage's outputs bp and bn
+drift for several nanoseconds towards their balance with d1 already near its
+trip point, because at 1.62 V and -40 C the second stage works in saturation
+with a gain near 25 and its outputs carry the third stage's 6 x 0.5 um gate.
+The settle benches run at reltol 1e-4 with a step of tclk/250. The next table
+records the attempts, each a settle_int1 run in fast mode.
 
 .. list-table::
    :header-rows: 1
@@ -121,64 +359,38 @@ settle_int1 run in fast mode at tt.
      - settle_error_mv
      - tail_pp_mv
    * - 1
-     - MODE switch as a PMOS at the top, 9 um fast string, reltol 1e-3
+     - first cut, MODE switch as a PMOS at the top, 9 um fast string, tt
      - 0.94
      - 0.46
    * - 2
-     - as 1, 6 um fast string (about three times the idle current)
+     - first cut, 6 um fast string, tt
      - 0.73
      - 1.19
    * - 3
-     - as 1, first stage 1.5 times wider, fast string 7, 9 and 11 um
+     - first cut, first stage 1.5 times wider, strings of 7 to 11 um, tt
      - 1.11 to 1.75
      - 1.9 to 2.6
+   * - 4
+     - low-threshold first two stages, standard third stage, one 14 um
+       string, first-cut switches and clocks (own scratch copies), ss_cold
+     - 2.6 to 8.2
+     - 1.4 to 4.6
+   * - 5
+     - as committed, with fast strings of 12 to 18 um, third-stage PMOS of
+       6/0.5 to 10/0.8 um and second stage 1.5 and 2 times wider (schematic,
+       ``signoff sim ... --schematic``), tt and ss_cold
+     - tt 0.41 to 0.81, ss_cold 2.0 to 6.0
+     - tt 0.29 to 0.49, ss_cold 1.2 to 3.0
    * - committed
-     - NMOS MODE and enable switches at the low end, 14 um fast string,
-       reltol 1e-4, step tclk/250 (the CI run)
-     - 1.15
-     - 0.70
+     - section 3.3, drawn cell extracted, ``signoff sim signoff/tahra.toml
+       settle_int1 --corner tt,ss_cold,ff_hot --at mode=0``
+     - tt 0.44, ss_cold 5.08, ff_hot 0.49
+     - tt 0.40, ss_cold 2.95, ff_hot 0.61
 
-The row stays on the open list with the committed figure. The tails above were
-read with a 2.5 ns step and reltol 1e-3 in the first three attempts, which is
-too coarse for figures below a millivolt; the settle benches now run at
-reltol 1e-4 with a step of tclk/250, which gave the same figures within
-0.01 mV as reltol 1e-5 with tclk/500 at a third of the cost.
-
-4. Operating point of the ring amplifier
-========================================
-
-The ringamp_op bench (``make op``, that is ``signoff sim
-benches/characterise.toml ringamp_op --corner tt --schematic`` in each mode)
-holds both outputs at VCM, auto-zeroes
-with the summing nodes at VCM, then sweeps each summing node through 20 mV and
-reads the third-stage currents of each half. The idle current is taken where
-the two third-stage currents are equal, and the input-referred dead zone is
-the width of the sweep over which both stay below ten times that current.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Mode
-     - Idle current per half
-     - Input-referred dead zone
-     - Plan's window
-   * - fast
-     - 0.22 uA
-     - 2.6 mV
-     - 0.3 to 5 uA, 0.2 to 1 mV
-   * - precise
-     - 0.065 uA
-     - 2.4 mV
-     - 0.3 to 5 uA, 0.2 to 1 mV
-
-Both halves read the same figures, as the schematic has no mismatch. Neither
-mode meets the plan's dead-zone window, and the precise idle current is below
-it. The two windows cannot both hold with this loop: at the first integrator's
-load, a stable crossover needs the third stage's idle transconductance times
-the first two stages' gain to stay near the value these figures give, so a
-dead zone of 1 mV (four times the gain) would need a quarter of the idle
-current. This is recorded for the corner work, which must move the internal
-poles up before either window can be met.
+Every change that speeds the approach at ss_cold (a shorter string, a
+stronger second stage) costs phase margin at ss_cold or ringing at tt, and
+every change that adds margin slows tt. The row stays on the open list with
+the committed figures.
 
 5. Noise estimate
 =================
@@ -189,133 +401,445 @@ holds the first integrator in its phase-2 state with noiseless switch
 resistances, so only the ring amplifier is noisy, and reads the differential
 noise at the summing nodes, which is the charge error that each clock freezes
 into Ci1, referred to the input. The flicker part is the 1/f line through the
-spectrum at 1 kHz, clipped to the spectrum; the white part is the rest. The
-white part is doubled for the auto-zero sample, and the flicker part is
-weighted by 4 sin^2(pi f T/2) for the correlated double sampling. Each
-per-clock variance spreads evenly up to half the clock rate, so the in-band
-share is the variance over the oversampling ratio. The next table gives the
-in-band power of each line below the -6 dBFS tone (0.101 V^2), from
-``signoff sim benches/characterise.toml noise_int1 --corner tt`` in each mode.
+spectrum at 1 kHz, clipped to the spectrum, and the white part is the rest.
+The white part is doubled for the auto-zero sample, and the flicker part is
+weighted by 4 sin^2(pi f T/2) for the correlated double sampling. The in-band
+share of a per-clock variance is the variance over the oversampling ratio. The
+bench passed MODE to the half's modeb port before the redesign, so the first
+build's fast and precise lines were swapped; it now drives both.
+
+The next table gives each line's in-band power below the -6 dBFS tone
+(0.101 V^2), all estimates from ``signoff sim benches/characterise.toml
+noise_int1 --corner C --at mode=0,1`` on the schematic, and the SNDR they imply
+with the plan's quantisation (69.6 and 98.8 dB), Cs1 kT/C (82.1 and 88.1 dB),
+Coff kT/C (88.9 and 94.9 dB) and second-integrator (93 and 99 dB) lines.
 
 .. list-table::
    :header-rows: 1
 
-   * - Line (estimate)
-     - Fast (OSR 64)
-     - Precise (OSR 256)
-     - Plan's budget, fast and precise
-   * - amplifier white, after CDS
-     - 78.2 dB
+   * - Corner and mode
+     - White
+     - Flicker
+     - Amplifier
+     - Implied SNDR
+   * - tt, fast
+     - 82.6 dB
+     - 86.0 dB
+     - 80.9 dB
+     - 69.0 dB
+   * - ss_cold, fast
+     - 67.6 dB
+     - 92.2 dB
+     - 67.6 dB
+     - 65.4 dB
+   * - ff_hot, fast
+     - 74.5 dB
+     - 81.8 dB
+     - 73.7 dB
+     - 68.0 dB
+   * - tt, precise
+     - 93.1 dB
+     - 92.6 dB
+     - 89.8 dB
+     - 85.0 dB
+   * - ss_cold, precise
+     - 83.7 dB
+     - 97.4 dB
+     - 83.5 dB
+     - 81.8 dB
+   * - ff_hot, precise
+     - 82.6 dB
+     - 87.8 dB
      - 81.5 dB
-     - 85 and 91 dB or more
-   * - amplifier flicker, after CDS
-     - 84.5 dB
-     - 89.1 dB
-     - 95 dB or more
-   * - whole amplifier
-     - 77.3 dB
-     - 80.8 dB
-     -
+     - 80.3 dB
 
-Both lines miss the plan's budget. The noise bandwidth is wide because the
-closed loop is fast (its white spectrum stays flat to a few hundred MHz), and
-the flicker of the 0.15 um first stage reaches well past the few MHz that CDS
-removes. With the ideal loop's quantisation noise, the amplifier alone would
-leave about 68.9 dB of SNDR in fast mode (limit 68) and 80.7 dB in precise
-mode (limit 76, stretch 82). The loop model and its noise rows are not built
-yet; a first stage on longer channels and a narrower noise bandwidth at the
-end of the phase belong to that work.
+In fast mode the estimate falls below 68.5 dB at ss_cold and ff_hot. Both
+follow the loop's small-signal behaviour: at ss_cold the 28 deg of phase
+margin peaks the closed-loop noise, and at ff_hot the 241 MHz crossover widens
+its bandwidth. A fast string of 18 um raised the estimate to 78.3 dB at
+ss_cold and 74.8 dB at ff_hot (implied SNDR 68.5 and 68.2 dB) and lowered it
+to 83.4 dB at tt, but slowed settle_int1 at tt to 0.98 mV (own scratch
+copies), so it was not taken. The noise stays on the open list with the loop
+model, whose rows it feeds.
 
-6. Simulation speed
-===================
+6. Simulation speed and CI time
+===============================
 
 A whole-modulator clock costs about 250 BSIM4 devices through some 100
-accepted time points and five Newton iterations each. On a 64-clock smoke run
-at tt in fast mode with a step limit of tclk/20, the default sparse solver
-took 57 s, KLU 39 s, and KLU with device bypass 31 s, with the same time
-points and iterations. The sign-off configuration sets ``klu bypass=1`` for
-every simulation. The measured time per clock and the tolerance shift of a
-reading are in section 7.
+accepted time points and five Newton iterations each. On a 64-clock run at tt
+in fast mode with a step limit of tclk/20, the default sparse solver took
+57 s, KLU 39 s, and KLU with device bypass 31 s, with the same time points and
+iterations. The sign-off configuration sets ``klu bypass=1`` for every
+simulation and a reltol of 1.5e-3. Against 1e-3, the dc bench's readings at tt
+moved by at most 0.009 %FS at 1.5e-3 and by 0.034 %FS at 2e-3, so 2e-3 was
+not taken. A reading rests on a chaotic bitstream, so any setting moves the
+bits, and each setting is judged on the readings through sinc3.
 
-7. Timing measurement
-=====================
+The settle benches run 36 clocks at reltol 1e-4 with a step limit of
+tclk/250. The startup bench holds its step to 0.5 ns in both modes. With the
+readout benches' step of tclk/20 (2.5 ns in fast mode, 10 ns in precise
+mode), its first runs showed the second integrator's common mode moving by
+50 to 80 mV through each integrating phase, so the start-up was read as
+80 clocks at tt in fast mode and never at tt in precise mode. With 0.5 ns the
+same runs settle cleanly and read 38 and 11 clocks (``signoff sim
+signoff/tahra.toml startup --corner tt``, in scratch copies of the deck). A
+dc run at tt in fast mode with the same 0.5 ns limit read 0.025 and
+0.063 %FS, against 0.038 and 0.057 %FS with the committed step, a shift
+within the sinc3 quantisation of about 0.04 %FS, for 1.6 times the time points,
+so the readout benches keep tclk/20.
 
-The timing bench (``make timing``) runs one reading of +0.25 FS, 265 clocks
-of the whole modulator, with KLU and device bypass, first at reltol 1e-3 and
-then at 1e-4, and reads both through sinc3. It ran at tt in both modes while
-five other transistor benches shared the machine's eight cores, so the times
-are those of a loaded machine, as in CI.
+The timing bench (``make timing``) runs one reading of +0.25 FS, 265 clocks,
+at reltol 1e-3 and 1e-4 and reads both through sinc3. At tt, with five other
+benches sharing the machine, it took 0.71 s of CPU per clock in both modes,
+and the readings did not move between the two tolerances.
+
+The whole CI run (``.ci/run`` in a fresh clone with an empty HOME, tests,
+layout and ``signoff run`` on both configurations, with every bench at its
+corners and samples and every fault) took CI_WALL of wall time and CI_CPU
+of CPU time (user plus system) on this machine's eight cores. The largest
+shares are the dc and ripple benches, whose precise-mode runs at ss_cold are
+the longest single simulations.
+
+7. Corners
+==========
+
+The next table gives every transistor row at the three corners, from ``signoff
+run signoff/tahra.toml``, with the ring amplifier extracted from its layout
+and the other blocks as schematics. Rows with mismatch give the worst of their
+fixed-seed samples at tt. Figures in bold miss their limit.
 
 .. list-table::
    :header-rows: 1
 
-   * - Mode
-     - CPU per clock, reltol 1e-3
-     - CPU per clock, reltol 1e-4
-     - Reading, 1e-3 and 1e-4
-     - Shift
-   * - fast
-     - 0.71 s
-     - 0.53 s
-     - 25.026 %FS both
-     - 0
-   * - precise
-     - 0.71 s
-     - 0.49 s
-     - 25.034 %FS both
-     - 0
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - dc_pos_fast, dc_neg_fast
+     - 0.3 %FS
+     - 0.038, 0.057
+     - 0.091, 0.089
+     - 0.006, 0.037
+   * - dc_pos_precise, dc_neg_precise
+     - 0.3 %FS
+     - 0.047, 0.043
+     - 0.073, 0.015
+     - 0.010, 0.034
+   * - dc rows, four mismatch samples, fast and precise
+     - 0.3 %FS
+     - 0.082, 0.066
+     -
+     -
+   * - ripple_pos, ripple_neg
+     - 0.25 %FS
+     - 0.000, 0.020
+     - **0.292**, 0.154
+     - 0.001, 0.002
+   * - ripple rows, later edges and two mismatch samples
+     - 0.25 %FS
+     - 0.053
+     -
+     -
+   * - function_fullscale
+     - 0.5 %FS
+     - 0.100
+     - 0.037
+     - 0.096
+   * - function_typical
+     - 0.5 %FS
+     - 0.098
+     -
+     -
+   * - settle_int1
+     - 0.4 mV
+     - **0.439**
+     - **5.08**
+     - **0.495**
+   * - int1_stable_fast, int1_stable_precise
+     - 1 mV
+     - 0.401, 0.401
+     - **2.954**, 0.436
+     - 0.605, 0.617
+   * - int2_stable_fast, int2_stable_precise
+     - 1 mV
+     - 0.056, 0.036
+     - **3.832**, 0.367
+     - 0.140, 0.031
+   * - int1_cm_fast, int1_cm_precise
+     - 50 mV
+     - 34.8, 40.7
+     - 15.5, 11.8
+     - **78.7**, **120.3**
+   * - int2_cm_fast, int2_cm_precise
+     - 50 mV
+     - 18.5, 21.5
+     - 15.9, 2.2
+     - 32.0, 39.8
+   * - startup_fast, startup_precise
+     - 64 clocks
+     - 38, 11
+     - 40, 12
+     - 39, **never**
+   * - power_fast, power_precise
+     - 1.5, 0.5 mW
+     - 0.452, 0.399
+     -
+     -
 
-The readings did not move at all between the two tolerances, against the
-plan's 0.02 %FS, so the benches keep the default reltol of 1e-3. The shorter
-times at 1e-4 come from the second run having more of the machine to itself,
-not from the tolerance. Note that a reading rests on a chaotic bitstream: on a
-64-clock run the KLU solver alone changed 22 of 63 decisions against the
-default solver, while the reading it gives stays within the sinc3
-quantisation error of about 0.04 %FS, so a shift of a few hundredths of a
-percent between runs is expected in general.
+The misses have two causes. At ss_cold in fast mode both loops have little
+phase margin (28 and 34 deg, section 3.6), so the first integrator is still
+moving at the end of its phase, and the ripple row at +0.25 FS follows it. At
+ff_hot the first integrator's common mode follows the drawn cell's loading of
+d1 (section 11), and the precise-mode start-up waits on it. The zero-input
+reading over the four mismatch samples is 0.59 %FS (three sigma) in fast mode
+and 0.60 %FS in precise mode, a figure the specification only reports.
 
-A whole CI run in a fresh clone (``.ci/run``, tests and ``signoff run``
-with every bench at its corners and samples, and the faults) took 2,415 s,
-40 minutes, of wall time on this machine's eight cores, with the configuration
-as committed except for the third-stage fault, which adds three short runs of
-settle_int1.
+8. Crossings
+============
 
-Each bench's time limit is about twice its clocks at 0.7 s per clock, raised
-where the slow corner ran longer: 30 minutes for dc (776 clocks; its precise
-run at ss_cold passed 20 minutes on a loaded machine), 30 for ripple and sine
-(about 1,030), 20 for fullscale (520), 10 for startup and the settle benches
-and 5 for power. The settle benches run 36 clocks at reltol 1e-4 with a step of
-tclk/250, about 2 s per clock.
+``make crossings`` runs each block's shortest bench once at the crossings of
+the specification's ranges: ss at -40 C and 1.98 V (ss198), ff at 85 C and
+1.62 V (ff162), and typical transistors with the passives' high and low
+corners (rc_high, rc_low). settle_int1 runs on the extracted ring amplifier,
+and the ring amplifier's operating point and loop gain on the schematic. The
+next table gives the figures, in fast mode unless a mode is named.
 
-8. First look at the corners
-============================
+.. list-table::
+   :header-rows: 1
 
-Every bench was run once at ss_cold and ff_hot with ``signoff sim ... --corner
-ss_cold`` and ``--corner ff_hot``, to list what fails; no block was resized for
-them yet. At ff_hot the DC, ripple and fullscale readings hold (0.22 %FS at
-worst), but the first loop's tail reaches 1.28 mV and both integrators' common
-mode sits 60 to 80 mV off VCM, so start-up never settles within the 50 mV band.
-At ss_cold the first integrator makes steps of only 0.1 V where 0.4 V are asked
-for, the second rings by tens of mV, the common mode sits 140 to 180 mV high,
-and readings are off by 7 to 10 %FS in fast mode (the precise-mode dc rows
-still hold there, at 0.27 %FS at worst). Both ends are the dead-zone spread that
-the design review called R4: the string's drop is fixed while the thresholds
-move, so the third stage is too far off at ss_cold and too far on at ff_hot.
-The figures are in ``signoff/pending``.
+   * - Figure
+     - ss198
+     - ff162
+     - rc_high
+     - rc_low
+   * - Third-stage idle current, fast and precise
+     - 0.0013, 0.00006 uA
+     - 1.65, 1.02 uA
+     - 0.081, 0.022 uA
+     - 0.232, 0.074 uA
+   * - Input-referred dead zone, fast
+     - 1.2 mV
+     - 13.0 mV
+     - 4.4 mV
+     - 3.8 mV
+   * - First loop: DC gain, crossover, phase margin
+     - 70.9 dB, 1.24 MHz, 87 deg
+     - 56.0 dB, 249 MHz, 58 deg
+     - 62.1 dB, 26.5 MHz, 85 deg
+     - 62.4 dB, 93.3 MHz, 70 deg
+   * - Second loop: DC gain, crossover, phase margin
+     - 61.9 dB, 0.57 MHz, 89 deg
+     - 45.7 dB, 127 MHz, 61 deg
+     - 53.0 dB, 12.2 MHz, 87 deg
+     - 52.1 dB, 44.9 MHz, 77 deg
+   * - settle_int1 error and tail (limit 0.4 mV)
+     - **0.62**, 0.37 mV
+     - **0.56**, 0.56 mV
+     - **1.22**, 0.82 mV
+     - 0.39, 0.37 mV
+   * - First integrator common mode, fast and precise
+     - 12.6, 12.3 mV
+     - 34.5, **53.3** mV
+     - 36.5, 41.9 mV
+     - 32.0, 37.9 mV
+   * - Comparator decision at 1 mV
+     - 0.35 ns
+     - 0.29 ns
+     - 0.30 ns
+     - 0.30 ns
+   * - Input switch on-resistance, worst
+     - 535 Ohm
+     - 567 Ohm
+     - 542 Ohm
+     - 542 Ohm
+   * - VCM switch on-resistance at 0.9 V
+     - 2.28 kOhm
+     - 1.07 kOhm
+     - 1.28 kOhm
+     - 1.28 kOhm
 
-The integrators' switches are sized for tt (input gates 1 kOhm at worst,
-mid-rail gates 1.2 kOhm in the first integrator and 2.6 kOhm in the second).
-Estimates from the switch bench at tt, scaled for 1.62 V and -40 C, put them
-at 3 to 5 kOhm and 6 to 19 kOhm at ss_cold, above the plan's 2 and 3 kOhm, so
-they are resized with the corner work, together with the clock drivers that
-their gates load.
+Every row of the switch, comparator and clock generator benches is met at
+every crossing, and no 30 uV decision ends after ph2 rises. The ring amplifier
+is the block that moves. At ss198 the whole supply less the thresholds is
+large while the transistors are slow and cold, so the string's drop holds the
+third stage 1.3 nA from off in fast mode and the loop crosses over at
+1.24 MHz. The integrator then settles by slewing and by the second stage's
+own gain, and settle_int1 still reaches 0.62 mV, but a loop this slow does not
+recover from a disturbance within a clock. This crossing is kept on the open
+list as crossing_cold_high_supply. With the passives high, the string's drop
+grows by 10 % and the idle current falls to 0.081 uA, and settle_int1 at
+1.22 mV misses as it does at tt. The tt_rc_high and tt_rc_low corners are
+added in benches/characterise.toml, since the locked corners hold transistors
+and passives together.
 
-9. Planted faults
-=================
+9. Switches and clock generator
+===============================
+
+The integrators' switches are sized for ss_cold from switch_tg_tb, which gives
+each switch size's on-resistance and, with copies of each switch on its own
+capacitor driven by the modulator's real phases, its residual ahead of the
+phase edge. Every switch that rests at VCM is a 0.42/10 um transmission gate,
+2.5 kOhm at 0.9 V at ss_cold, except the Cs2 top-plate reset (0.42/2 um). The
+input gates are 7/14 um, 1.8 kOhm at worst from 0.45 to 1.35 V, and the Cd2
+bottom-plate gate is 3/9 um (2.7 kOhm). Three switches stay above the plan's
+3 kOhm, because their channel charge reaches an integrator's state and their
+100 fF settles well inside the phase: the Cs2 input gate (1/2 um, 13 to
+16 kOhm), the Cs2 bottom-plate joining gate (2/4 um, 6.5 kOhm) and the Cs2
+top-plate reset. The failures met were these.
+
+- NFET charge at the end of the phase: gates at VCM sized as balanced
+  transmission gates (3/9 um) raised the first integrator's tail at tt from
+  0.70 to 1.19 mV, because the NFETs on ph2e turn off inside the measurement
+  window, ahead of their PFETs. The tail followed that NFET's width (1.19,
+  0.91, 0.65 and 0.43 mV for 3, 2, 1 and 0.42 um), so gates at VCM have a
+  minimum NFET and the PFET alone sets the on-resistance.
+- Gain error from the Cs2 input gate: at 3/9 um it gave a 0.5 % gain error at
+  tt (dc +0.143 and -0.235 %FS). It opens on the edge that disables the first
+  amplifier, so part of its charge, which follows y1, stays in Ci1 and acts as
+  a leak. It is 1/2 um again.
+- Common mode from the Cs2 joining gate: at 3/9 um it raised the second
+  integrator's common mode at ff_hot from 32 to 58 mV, as its charge is drawn
+  through Cs2 from Ci2 every clock. It is 2/4 um.
+- Cs2 top-plate reset: with the redesigned amplifier its 10 um PFET kicked y1
+  by about 2 mV through Cs2 as Cs2 sampled (section 3.4). It is 0.42/2 um.
+- Early-complement skew: on the real loads the early complements lagged their
+  early phases by 0.14 to 0.17 ns at ss_cold, because the early phases carry
+  about 2 fF of gates and the complements 60 fF of PFETs one stage later. The
+  early-phase drivers are now minimum size and the complement paths stronger.
+- Comparator clock: with phc rising on ph1, a 30 uV decision at ss_cold ended
+  0.56 ns after ph2 began to close its switches. phc now rises as ph1e falls,
+  once the second integrator's charge transfer has ended, and the slack is at
+  least 0.44 ns at every corner and crossing.
+- Comparator bench net names: the comparator's input nets were named inp and
+  inn, which SPICE took as the integrator's INP and INN; they are cin_p and
+  cin_n.
+- Switch bench reading instant: residuals read at the 90 % crossing of the
+  phase included the opening edge's kick through the gate overlap (0.7 mV on
+  Cs1 at tt); they are read 0.1 ns earlier.
+
+The next table gives the block figures on the schematic, from ``signoff sim
+benches/characterise.toml BENCH --corner C``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Input switch on-resistance, worst
+     - 542 Ohm
+     - 1.79 kOhm
+     - 375 Ohm
+   * - VCM switch on-resistance at 0.9 V
+     - 1.28 kOhm
+     - 2.53 kOhm
+     - 925 Ohm
+   * - Gap ph1 to ph2
+     - 0.80 ns
+     - 1.17 ns
+     - 0.64 ns
+   * - Early lead, ph1e and ph2e
+     - 0.42 and 0.43 ns
+     - 0.67 and 0.67 ns
+     - 0.32 and 0.33 ns
+   * - Integrating phase, fast
+     - 23.8 ns
+     - 23.2 ns
+     - 24.0 ns
+   * - Comparator decision at 1 mV
+     - 0.30 ns
+     - 0.52 ns
+     - 0.22 ns
+   * - 30 uV decisions late, slack before ph2
+     - 0, 0.69 ns
+     - 0, 0.52 ns
+     - 0, 0.53 ns
+   * - Clock generator power, fast
+     - 36.0 uW
+     - 26.5 uW
+     - 53.6 uW
+
+10. Start-up
+============
+
+The startup bench starts every node at 0 V (uic) and ramps the supply from
+0 V in 2 us with the clock running. The references, VCM, inputs and MODE ramp
+with the supply through their own impedances, and the clock's high level
+follows the bench supply, as from a CMOS driver on the same rail, so no pin is
+driven above the supply. The first build solved an operating point with VDD at
+0 V while those sources were already applied, so internal nodes started
+charged and pins stood above the supply. With the clock following the supply,
+its first pulses stay below half the final level, so clocks are counted from
+the start of the ramp, the early edges placed whole periods before the first
+detected one.
+
+The bench holds its step to 0.5 ns (section 6). The figure counts clocks from
+the start of the ramp, and a clock counts as settled once the supply is above
+95 % of its final value and both integrators' outputs are within 50 mV of VCM
+in common mode and within 0.7 V differentially, for that clock and every later
+one. In fast mode the ramp itself takes 40 clocks, and the modulator is settled
+as soon as the supply is (38, 40 and 39 clocks at tt, ss_cold and ff_hot). In precise mode the ramp takes 10
+clocks, and the modulator settles in 11 clocks at tt and 12 at ss_cold. At ff_hot in
+precise mode the first integrator's common mode stays 83 mV off VCM, as in
+its int1_cm_precise row, so it never settles within the 100 clocks of the
+record.
+
+11. Ring amplifier layout
+=========================
+
+The ring amplifier is drawn by layout/ringamp.tcl in Magic from the kit's
+device generators. The two halves mirror about one axis, with the mode
+inverter on the axis, both offset capacitors, the four common-mode capacitors
+and the sixteen common-mode switches mirrored too. The two dead-zone strings
+alternate bar by bar in one row, with a 4 um dummy bar tied to vss at each
+end. The transistors are not interleaved across the axis: split devices drawn
+common-centroid carried d1, bp and bn across the axis, and settle_int1 rose
+to 7.6 mV at tt and 58 mV at ss_cold on the extracted cell, while the halves,
+each auto-zeroed, gain little from interleaving. The failures met were these.
+
+- Resistors read 10 % high: the schematic used the generic res_high_po model
+  while the generator draws res_high_po_0p35. With res_high_po_0p35 in the
+  schematic, each extracted bar equals its schematic resistor (8350.7 Ohm for
+  7 um and 5042.8 Ohm for 4 um at tt).
+- Output coupled back to the first stage: the first drawn cell ran each
+  output's link 1.6 um from its own half's d1, and the extraction gave 1.26 fF
+  from each output to d1. Two inversions lie between d1 and the output, so this
+  closes a positive loop around the second and third stages. The d1 tracks now
+  lie next to their own row with a quiet net beside them, and the coupling is
+  0.007 fF.
+- Common-mode limit cycle of the second integrator: with the drawn cell, the
+  second integrator's outputs swung together by about 260 mV at tt with a
+  period of 4.5 ns. The drawn cell carries 9 fF at d1 and 8 to 17 fF at each
+  string node; the schematic stays stable with 3 fF more at each and cycles
+  with 5 fF more. CL2 was raised from 0.6 to 1.2 pF, which gives a tail of
+  0.06 mV at tt on the extracted cell.
+- First integrator's common mode at ff_hot: it reads 78.7 mV on the extracted
+  cell against 13.3 mV on the schematic. The plates' imbalance is not the
+  cause (83 mV with all wiring at the plates removed); without the wiring at d1
+  it is 48 mV, so it grows with the loading of the internal nodes. It stays on
+  the open list.
+- Rule faults met while drawing: a well notch beside the auto-zero switch, a
+  metal1 notch at the resistor heads, a via stack alone under metal3's minimum
+  area, link vias against metal3 risers of the capacitors (met3.2), and MIM
+  spacing to unrelated metal3 (capm.11). Each was mended in the script.
+
+The drawn cell measures 4,160 um^2 (ringamp.area_um2) with 450 fF of wiring
+(ringamp.wiring_fF), from ``signoff run signoff/ringamp.toml``. The picture
+doc/ringamp_layout.png is made by ``make layout-picture``.
+
+12. Planted faults
+==================
 
 Each planted fault is a patch that signoff applies to a copy of the project.
-The figures below come from ``signoff sim signoff/tahra.toml settle_int1
---corner tt`` in a patched copy.
+The ring amplifier is simulated from its layout, so a slip in its schematic
+no longer reaches the rows, so the circuit faults are slips in the
+integrators and the layout fault is a slip in the layout script. The next table
+gives each fault's effect, from the faults check of ``signoff run``. The
+common-mode fault aims at the second integrator, whose common-mode rows pass
+at every corner, since the first integrator's common-mode row still misses at
+ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -323,25 +847,26 @@ The figures below come from ``signoff sim signoff/tahra.toml settle_int1
    * - Fault
      - Slip
      - Aimed at
-     - Effect at tt
-   * - ringamp_third_stage_width
-     - third-stage NMOS drawn 4.2 um wide instead of 0.42 um
+     - Effect
+   * - integrator2_summing_reset_to_ground
+     - the second integrator's summing nodes held at ground instead of VCM
+       while its amplifier auto-zeroes
+     - int2_cm_fast
+     - 181 to 266 mV over the three corners, against 16 to 32 mV
+   * - integrator1_feedback_cap_tenth
+     - Ci1 drawn 9.95 um square instead of 31.47 um
      - int1_stable_precise
-     - tail_pp_mv 0.41 to 169 mV
-   * - ringamp_cmfb_reset_to_ground
-     - common-mode plates reset to ground instead of VCM
-     - int1_cm_fast
-     - cm_error_mv 16 to 460 mV
+     - 4.37 to 5.95 mV over the three corners, against 0.40 to 0.62 mV
+   * - ringamp_cap_top_via_missing
+     - the via3 under each MIM top-plate stub left out of the layout script
+     - lvs (signoff/ringamp.toml)
+     - LVS mismatch
    * - sinc3_counter_kept_on_ratio_change
      - a ratio change leaves the sample counter running
      - decimator_bench
-     - 14 failures
+     - failures counted by the bench
 
-The common-mode fault cannot be caught yet, because its row already fails at
-ff_hot and ss_cold without it; it stays on the open list until that row
-passes.
-
-10. Blocks
+13. Blocks
 ==========
 
 The blocks other than the ring amplifier met these failures while being

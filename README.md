@@ -24,49 +24,59 @@ into readings.
 
 ## Results
 
-The next table lists the typical-corner results of the transistor benches.
-Every figure comes from the schematic (kit devices with junction areas and
-estimated wire loads; no layout is drawn yet), from
-`signoff sim signoff/tahra.toml BENCH --corner tt` with the mode given and the
-bench named in the last column. The
-other corners, mismatch, the loop model and the decimator's flow are listed in
-`signoff/pending` until they are met or built.
+The next table lists the transistor rows at the three corners. Figures marked
+E come from `signoff run signoff/tahra.toml`, with the ring amplifier
+extracted from its layout and the other blocks as schematics (kit devices with
+junction areas and estimated wire loads). Figures marked S come from the
+schematic alone, from `make op` and `make loopgain`. Where a cell holds two
+figures they are fast and precise mode. Figures in bold miss their limit and
+are on the open list in `signoff/pending`, with their causes in
+doc/notes.rst.
 
-| Figure | Limit | Fast | Precise | Bench |
+| Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DC error at +0.25 FS | 0.3 %FS | 0.024 | 0.034 | dc |
-| DC error at -0.5 FS | 0.3 %FS | 0.066 | 0.052 | dc |
-| DC errors, four mismatch samples, worst | 0.3 %FS | 0.067 | 0.073 | dc |
-| Zero-input reading, four mismatch samples | reported | 0.10 to 0.33 %FS | 0.11 to 0.33 %FS | dc |
-| Reading shift under ripple, +0.25 / -0.5 FS | 0.25 %FS | 0.001 / 0.018 | | ripple |
-| Ripple shift, edges late in phase 2 and at the decision, worst | 0.25 %FS | 0.027 | | ripple |
-| Readings at ±0.75 FS, no offset removed | 0.5 %FS | 0.115 | | fullscale |
-| Sine words against the input | 0.5 %FS | 0.070 | | sine |
-| First integrator settling error | 0.4 mV | 1.15 (not met) | | settle_int1 |
-| First integrator tail, peak-to-peak | 1 mV | 0.71 | 0.41 | settle_int1 |
-| First integrator common mode | 50 mV | 16 | 21 | settle_int1 |
-| Second integrator tail, peak-to-peak | 1 mV | 0.14 | 0.003 | settle_int2 |
-| Second integrator common mode | 50 mV | 10 | 5 | settle_int2 |
-| Start-up | 64 clocks | 51 | 30 | startup |
-| Power | 1.5 / 0.5 mW | 0.38 | 0.34 | power |
+| DC error at +0.25 FS (E) | 0.3 %FS | 0.038 / 0.047 | 0.091 / 0.073 | 0.006 / 0.010 |
+| DC error at -0.5 FS (E) | 0.3 %FS | 0.057 / 0.043 | 0.089 / 0.015 | 0.037 / 0.034 |
+| DC errors, four mismatch samples, worst (E) | 0.3 %FS | 0.082 / 0.066 | | |
+| Reading shift under ripple, +0.25 FS (E) | 0.25 %FS | 0.000 | **0.292** | 0.001 |
+| Reading shift under ripple, -0.5 FS (E) | 0.25 %FS | 0.020 | 0.154 | 0.002 |
+| Ripple shift, later edges and mismatch, worst (E) | 0.25 %FS | 0.053 | | |
+| Readings at ±0.75 FS, no offset removed (E) | 0.5 %FS | 0.100 | 0.037 | 0.096 |
+| Sine words against the input (E) | 0.5 %FS | 0.098 | | |
+| First integrator settling error (E) | 0.4 mV | **0.44** | **5.08** | **0.49** |
+| First integrator tail, peak-to-peak (E) | 1 mV | 0.40 / 0.40 | **2.95** / 0.44 | 0.61 / 0.62 |
+| First integrator common mode (E) | 50 mV | 34.8 / 40.7 | 15.5 / 11.8 | **78.7** / **120.3** |
+| Second integrator tail, peak-to-peak (E) | 1 mV | 0.056 / 0.036 | **3.83** / 0.37 | 0.14 / 0.031 |
+| Second integrator common mode (E) | 50 mV | 18.5 / 21.5 | 15.9 / 2.2 | 32.0 / 39.8 |
+| Start-up (E) | 64 clocks | 38 / 11 | 40 / 12 | 39 / **never** |
+| Power (E) | 1.5 / 0.5 mW | 0.45 / 0.40 | | |
+| Third-stage idle current (S) | | 0.131 / 0.038 uA | 0.055 / 0.029 uA | 1.92 / 0.95 uA |
+| First loop, crossover and phase margin (S) | | 48 MHz, 80 deg | 123 MHz, 28 deg | 241 MHz, 60 deg |
+| Second loop, crossover and phase margin (S) | | 22 MHz, 84 deg | 62 MHz, 34 deg | 124 MHz, 65 deg |
+| Ring amplifier area (layout) | | 4,160 um² | | |
 
-At ff_hot the DC, ripple and fullscale rows hold, while the first loop's tail
-and common mode do not; at ss_cold the integrators do not finish their steps
-and most rows fail. `signoff/pending` lists each with its figures, and
-doc/notes.rst gives the causes.
+The loop rows are in fast mode, the second with CL2 at 0.6 pF (design notes,
+section 3.6). The loop model, the agreement runs and the decimator's flow are
+not built yet and stand on the open list.
 
 ## Use
 
 `make` runs every transistor bench at the typical corner in both modes.
 `make test` is what CI runs: the decimator's bench, the tests of the
-measurement scripts, and `signoff run` on each configuration in `signoff/`.
-Other targets characterise blocks outside the sign-off rows: `make op` (ring
-amplifier operating point), `make noise` (.noise estimate of the first
-integrator), `make timing` (simulation speed) and `make blocks` (unit benches
-of the leaf cells).
+measurement scripts, the ring amplifier's layout, and `signoff run` on each
+configuration in `signoff/`.
+`make layout` draws the ring amplifier in Magic into build/layout, and
+`make layout-picture` renders doc/ringamp_layout.png from it in KLayout.
+Other targets characterise blocks outside the sign-off rows at tt, ss_cold and
+ff_hot: `make op` (ring amplifier operating point), `make loopgain` (loop gain
+of each integrator), `make noise` (.noise estimate of the first integrator),
+`make timing` (simulation speed), `make blocks` (unit benches of the leaf
+cells) and `make crossings` (each block's shortest bench at the crossings of
+the supply, temperature and passive ranges).
 
 The project needs `signoff`, its sign-off tool, on the path, with ngspice,
-Icarus Verilog, Python 3 with NumPy and the SKY130 kit under `$PDK_ROOT`.
+Icarus Verilog, Magic, netgen, KLayout, Python 3 with NumPy and the SKY130 kit
+under `$PDK_ROOT`.
 The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything that failed is on the open
 list in `signoff/pending`.
@@ -77,8 +87,9 @@ list in `signoff/pending`.
 |---|---|
 | cells | One SPICE subcircuit per block, and the integrators and top level above them |
 | benches | ngspice decks, one per bench, and their shared fixture |
+| layout | The Magic script that draws the ring amplifier, and the picture script |
 | rtl, tb | The sinc3 decimator and its testbenches |
 | scripts | Readings, settling and timing figures from the benches' records |
-| signoff | The sign-off configuration, its locked limits and the open list |
+| signoff | The sign-off configurations (modulator and drawn ring amplifier), the locked limits and the open list |
 | tests | Tests of the scripts, their inputs and the planted faults |
 | doc | The design review record and the design notes |

@@ -38,10 +38,10 @@ XCcpp  sump cpp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCcpn  sump cpn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCcnp  sumn cnp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCcnn  sumn cnn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XSpp   cpp  yp on off vdd 0 switch_tg wn=0.42 wp=1.26
-XSpn   cpn  yn on off vdd 0 switch_tg wn=0.42 wp=1.26
-XSnp   cnp  yp on off vdd 0 switch_tg wn=0.42 wp=1.26
-XSnn   cnn  yn on off vdd 0 switch_tg wn=0.42 wp=1.26
+XSpp   cpp  yp on off vdd 0 switch_tg wn=0.42 wp=0.42
+XSpn   cpn  yn on off vdd 0 switch_tg wn=0.42 wp=0.42
+XSnp   cnp  yp on off vdd 0 switch_tg wn=0.42 wp=0.42
+XSnn   cnn  yn on off vdd 0 switch_tg wn=0.42 wp=0.42
 
 * ==============================================================================
 * Analysis

@@ -30,9 +30,9 @@ set devices {
     m3p    pfet_01v8_lvt      6       0.5     p    4
     menp   pfet_01v8_lvt      2       0.35    p    5
     mmdp   pfet_01v8_lvt      4       0.35    p    6
-    mqpp   pfet_01v8_lvt      1.26    0.35    p    7
+    mqpp   pfet_01v8_lvt      0.42    0.35    p    7
     mopp   pfet_01v8_lvt      0.42    0.35    p    8
-    mqpn   pfet_01v8_lvt      1.26    0.35    p    9
+    mqpn   pfet_01v8_lvt      0.42    0.35    p    9
     mopn   pfet_01v8_lvt      0.42    0.35    p    10
     mmn    nfet_01v8          0.42    0.15    n    0
     mazn   nfet_01v8_lvt      1       0.15    n    1

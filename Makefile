@@ -54,22 +54,25 @@ timing:
 # ==============================================================================
 # Slow and cold at the high supply, fast and hot at the low supply, and the
 # passives at both ends against typical transistors. Each block's shortest
-# bench runs once; settle_int1 runs on the drawn ring amplifier.
+# bench runs once; settle_int1 runs on the drawn ring amplifier. A missed row
+# lets the other crossings run and fails the target at the end.
 
 CROSS_BENCHES := switch_tg_tb comparator_tb clockgen_tb
 CROSS_AMP     := ringamp_op loopgain_int1 loopgain_int2
 
 crossings: layout
-	@for bench in $(CROSS_BENCHES) settle_int1; do \
-	    $(SIM) $(EXTRA) $$bench --corner ss_cold --at vdd=1.98 --out build/crossings/$$bench-ss198 || exit 1; \
-	    $(SIM) $(EXTRA) $$bench --corner ff_hot --at vdd=1.62 --out build/crossings/$$bench-ff162 || exit 1; \
-	    $(SIM) $(EXTRA) $$bench --corner tt_rc_high,tt_rc_low --out build/crossings/$$bench-rc || exit 1; \
-	done
-	@for bench in $(CROSS_AMP); do \
-	    $(SIM) $(EXTRA) $$bench --corner ss_cold --schematic --at vdd=1.98 --at mode=0,1 --out build/crossings/$$bench-ss198 || exit 1; \
-	    $(SIM) $(EXTRA) $$bench --corner ff_hot --schematic --at vdd=1.62 --at mode=0,1 --out build/crossings/$$bench-ff162 || exit 1; \
-	    $(SIM) $(EXTRA) $$bench --corner tt_rc_high,tt_rc_low --schematic --at mode=0,1 --out build/crossings/$$bench-rc || exit 1; \
-	done
+	@status=0; \
+	for bench in $(CROSS_BENCHES) settle_int1; do \
+	    $(SIM) $(EXTRA) $$bench --corner ss_cold --at vdd=1.98 --out build/crossings/$$bench-ss198 || status=1; \
+	    $(SIM) $(EXTRA) $$bench --corner ff_hot --at vdd=1.62 --out build/crossings/$$bench-ff162 || status=1; \
+	    $(SIM) $(EXTRA) $$bench --corner tt_rc_high,tt_rc_low --out build/crossings/$$bench-rc || status=1; \
+	done; \
+	for bench in $(CROSS_AMP); do \
+	    $(SIM) $(EXTRA) $$bench --corner ss_cold --schematic --at vdd=1.98 --at mode=0,1 --out build/crossings/$$bench-ss198 || status=1; \
+	    $(SIM) $(EXTRA) $$bench --corner ff_hot --schematic --at vdd=1.62 --at mode=0,1 --out build/crossings/$$bench-ff162 || status=1; \
+	    $(SIM) $(EXTRA) $$bench --corner tt_rc_high,tt_rc_low --schematic --at mode=0,1 --out build/crossings/$$bench-rc || status=1; \
+	done; \
+	exit $$status
 
 # ==============================================================================
 # Ring amplifier layout

@@ -201,12 +201,14 @@ otherwise.
      - The first two stages are low-threshold devices, which keep 0.46 V of
        overdrive at ss_cold where standard inverters sat in subthreshold. The
        auto-zero switch is a transmission gate that zeroes 1 pF within the
-       phase at ss_cold. The first loop still creeps at ss_cold (settle_int1
-       5.08 mV, tail 2.95 mV on the extracted cell) and its small-signal
-       phase margin there is 28 deg in fast mode.
+       phase at ss_cold. The common-mode plates' enable PMOS is 1.26 um, so
+       the plates keep up with the outputs at ss_cold. The first loop still
+       misses settle_int1 at ss_cold (0.73 mV, tail 0.57 mV on the extracted
+       cell), and its small-signal phase margin there is 38 deg in fast
+       mode.
      - loopgain_int1 at every corner (``make loopgain``); settle_int1,
-       int1_stable_fast and the dc rows at ss_cold (open list for the first
-       two)
+       int1_stable_fast and the dc rows at ss_cold (open list for
+       settle_int1)
    * - C2
      - At ff_hot the third stage held its balance more than 10 mV away from
        the stored trip point, ringamp_op printed empty figures, and the first
@@ -217,8 +219,10 @@ otherwise.
        0.5 um low-threshold device that turns off at ff_hot. ringamp_op sweeps
        50 mV and finds its balance at every corner and crossing, and a measure
        that finds nothing fails the run. On the extracted cell the first
-       integrator's common mode at ff_hot is still 78.7 mV (13.3 mV on the
-       schematic), from the wiring at d1 and the string nodes.
+       integrator's common mode at ff_hot is still 84.0 mV in fast mode
+       (design notes, section 4.2), half of it from the top-plate switch's
+       charge as it opens and half from the summing nodes' offset in
+       phase 2.
      - ``make op`` at every corner and crossing; int1_cm_fast and
        int1_cm_precise at ff_hot (open list)
    * - C3
@@ -227,9 +231,10 @@ otherwise.
      - serious
      - The redesigned chain gives a 48 MHz crossover with 80 deg at tt, and
        the Cs2 top-plate reset switch was made small, whose charge had kicked
-       y1 at the end of the phase. settle_int1 at tt is 0.44 mV on the
-       extracted cell and 0.41 mV on the schematic, against 0.4 mV.
-     - settle_int1 (open list, three attempts in the design notes, section 4)
+       y1 at the end of the phase. settle_int1 at tt is 0.35 mV on the
+       extracted cell, against 0.4 mV.
+     - settle_int1 at tt (the row is open at ss_cold and ff_hot, with the
+       attempts in the design notes, section 4.1)
    * - C4
      - At ss_cold MODE changed the idle current by 4 % (0.175 and 0.169 uA),
        and the dead zone moved with the supply.
@@ -245,7 +250,9 @@ otherwise.
      - The common-mode plates switched through single low-threshold PMOS
        devices with almost no gate drive at ss_cold.
      - moderate
-     - All eight common-mode switches are transmission gates.
+     - All eight common-mode switches are transmission gates, and the
+       enable switches' PMOS is 1.26 um, three times the width of the first
+       gates, so the plates follow the outputs within the phase at ss_cold.
      - int1_cm_* and int2_cm_* at ss_cold
    * - C6
      - The dc, fullscale and ripple figures compared readings with levels
@@ -264,7 +271,7 @@ otherwise.
      - moderate
      - The noise is estimated at every corner (design notes, section 5). At
        tt the amplifier line is 80.9 dB (implied SNDR 69.0 dB), but at ss_cold
-       and ff_hot it is 67.6 and 73.7 dB (65.4 and 68.0 dB), below 68.5 dB,
+       and ff_hot it is 75.0 and 72.9 dB (68.3 and 67.7 dB), below 68.5 dB,
        and follows the loop's small-signal spread.
      - ``make noise``; sndr_fast once the loop model exists (open list)
    * - C8
@@ -332,7 +339,7 @@ otherwise.
      - moderate
      - Not changed. The dc rows measure the whole error at ff_hot in both
        modes, and the first integrator's common mode in precise mode at
-       ff_hot (120 mV on the extracted cell) is on the open list. A header
+       ff_hot (125.5 mV on the extracted cell) is on the open list. A header
        switch in series with the third-stage PMOS is the remedy if the dc
        rows need it.
      - dc_*_precise and int1_cm_precise at ff_hot
@@ -343,8 +350,8 @@ otherwise.
      - moderate
      - Not changed beyond the matched first two stages. The common-mode
        feedback puts 2 Ccm (200 fF) times the error on each summing node per
-       clock; the first integrator settles at 78.7 mV in fast mode and
-       120 mV in precise mode at ff_hot on the extracted cell, which is on
+       clock; the first integrator settles at 84.0 mV in fast mode and
+       125.5 mV in precise mode at ff_hot on the extracted cell, which is on
        the open list.
      - int1_cm_fast and int1_cm_precise at ff_hot
    * - B5

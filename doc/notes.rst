@@ -299,12 +299,14 @@ ten-times criterion spans a wide input range there. The loop gain in section
 
 The loopgain_int1 and loopgain_int2 benches (``make loopgain``) hold two ring
 amplifier halves with the capacitors and on-switches of one integrator in its
-integrating phase, break the loop at each amplifier input with a differential
-series source, and set the operating point with a large inductor from each
-output to its first-stage gate. They run on the schematic. The next table gives
-the DC loop gain, the crossover and the phase margin, from ``signoff sim
+integrating phase, the common-mode capacitors through their enable switches
+among them, break the loop at each amplifier input with a differential series
+source, and set the operating point with a large inductor from each output to
+its first-stage gate. They run on the schematic. The next table gives the DC
+loop gain, the crossover and the phase margin, from ``signoff sim
 benches/characterise.toml loopgain_int1 loopgain_int2 --corner C --schematic
---at mode=0,1``. The second integrator's figures are those with CL2 at 0.6 pF.
+--at mode=0,1``, with the committed cells (CL2 1.2 pF, common-mode enable
+PMOS 1.26 um).
 
 .. list-table::
    :header-rows: 1
@@ -314,42 +316,59 @@ benches/characterise.toml loopgain_int1 loopgain_int2 --corner C --schematic
      - ss_cold
      - ff_hot
    * - first, fast
-     - 62.2 dB, 48 MHz, 80 deg
-     - 78.2 dB, 123 MHz, 28 deg
-     - 55.8 dB, 241 MHz, 60 deg
+     - 62.2 dB, 47.6 MHz, 78 deg
+     - 78.2 dB, 106 MHz, 38 deg
+     - 55.8 dB, 235 MHz, 58 deg
    * - first, precise
-     - 62.6 dB, 15 MHz, 86 deg
-     - 78.8 dB, 102 MHz, 40 deg
-     - 56.5 dB, 159 MHz, 72 deg
+     - 62.6 dB, 15.2 MHz, 85 deg
+     - 78.8 dB, 83.1 MHz, 52 deg
+     - 56.5 dB, 157 MHz, 70 deg
    * - second, fast
-     - 52.5 dB, 22 MHz, 84 deg
-     - 69.2 dB, 62 MHz, 34 deg
-     - 45.5 dB, 124 MHz, 65 deg
+     - 52.5 dB, 13.9 MHz, 85 deg
+     - 69.2 dB, 33.3 MHz, 60 deg
+     - 45.5 dB, 80.5 MHz, 71 deg
    * - second, precise
-     - 53.0 dB, 7 MHz, 88 deg
-     - 69.8 dB, 46 MHz, 54 deg
-     - 46.2 dB, 77 MHz, 76 deg
+     - 53.0 dB, 4.4 MHz, 89 deg
+     - 69.8 dB, 21.2 MHz, 75 deg
+     - 46.2 dB, 48.0 MHz, 80 deg
 
 The crossover spreads by a factor of 5 from tt to ff_hot, and the phase margin
-at ss_cold in fast mode (28 deg) is below what a linear design would accept.
-In transient the ring amplifier does not sit at this small-signal point: once
-its error is inside the dead zone its third stage carries less than the idle
-current, and the first integrator's tail at ss_cold is a slow creep rather
-than ringing (section 4).
+of the first loop at ss_cold in fast mode (38 deg) is below what a linear
+design would accept. With minimum common-mode enable switches the same bench
+gave 28 deg there, and 34 deg for the second loop with CL2 at 0.6 pF. In
+transient the ring amplifier does not sit at this small-signal point. Once its
+error is inside the dead zone its third stage carries less than the idle
+current, so the first integrator's tail at ss_cold was a one-sided creep
+(section 4.1), while the second integrator's is ringing across the dead zone
+(section 4.3).
 
-4. First integrator settling
-============================
+4. Integrator settling
+======================
+
+4.1 First integrator
+--------------------
 
 The settle_int1 row (0.4 mV from 20 ns to the end of the phase, on the
-extracted ring amplifier) is not met. At tt and ff_hot the first integrator
-settles to within 0.44 and 0.49 mV, and most of what is left is the charge that
-the opening top-plate switches put on y1 in the last nanosecond. At ss_cold it
-approaches from one side: after slewing, the second stage's outputs bp and bn
-drift for several nanoseconds towards their balance with d1 already near its
-trip point, because at 1.62 V and -40 C the second stage works in saturation
-with a gain near 25 and its outputs carry the third stage's 6 x 0.5 um gate.
+extracted ring amplifier) is met at tt and not at ss_cold or ff_hot. At ff_hot
+most of what is left is the charge that the opening top-plate switches (Xtsp
+and Xtsn, 0.42/10 um) put on the summing nodes in the last 0.15 ns of the
+phase. Their NMOS opens on ph2e ahead of their PMOS on ph2eb, so the two kicks
+land apart, and their differential part sets the tail.
+
+At ss_cold the approach was one-sided, with no ringing. In the last 8 ns each
+half stayed on one side of its dead zone, one third-stage device weakly on and
+the other off. The common-mode plates lagged their outputs by 4 to 29 mV at
+the end of the phase, because their minimum enable switches are about
+30 kOhm at ss_cold. That resistance depends on the output level, so the lags
+of the P and N plates did not cancel, and they fed a differential creep into
+the summing nodes. The PMOS of those switches is now 1.26 um wide, which
+brought the ss_cold error from 5.08 to 0.73 mV and the tail from 2.95 to
+0.57 mV.
+
 The settle benches run at reltol 1e-4 with a step of tclk/250. The next table
-records the attempts, each a settle_int1 run in fast mode.
+records the attempts, each a settle_int1 run in fast mode. Attempts 6 to 9
+ran with ``signoff sim signoff/tahra.toml settle_int1 --corner C --at mode=0``
+on the extracted cell, in scratch copies.
 
 .. list-table::
    :header-rows: 1
@@ -376,21 +395,111 @@ records the attempts, each a settle_int1 run in fast mode.
      - 2.6 to 8.2
      - 1.4 to 4.6
    * - 5
-     - as committed, with fast strings of 12 to 18 um, third-stage PMOS of
+     - section 3.3, with fast strings of 12 to 18 um, third-stage PMOS of
        6/0.5 to 10/0.8 um and second stage 1.5 and 2 times wider (schematic,
        ``signoff sim ... --schematic``), tt and ss_cold
      - tt 0.41 to 0.81, ss_cold 2.0 to 6.0
      - tt 0.29 to 0.49, ss_cold 1.2 to 3.0
-   * - committed
-     - section 3.3, drawn cell extracted, ``signoff sim signoff/tahra.toml
-       settle_int1 --corner tt,ss_cold,ff_hot --at mode=0``
+   * - 6
+     - section 3.3 as drawn first, extracted
      - tt 0.44, ss_cold 5.08, ff_hot 0.49
      - tt 0.40, ss_cold 2.95, ff_hot 0.61
+   * - 7
+     - 0.5 pF added at each first-integrator output, CL2 2 pF, ss_cold
+     - 18.5
+     - 5.70
+   * - 8
+     - common-mode enable NMOS 1.0 um, PMOS 1.26 um
+     - tt 0.43, ss_cold 7.31
+     - tt 0.43, ss_cold 4.63, ff_hot 0.51
+   * - 9
+     - common-mode enable PMOS 1.26 um, with Xtsp and Xtsn PMOS of 5, 7 and
+       8 um
+     - tt 0.39, 0.29, 0.29; ss_cold 6.45, 3.35, 1.90; ff_hot 0.36, 0.33,
+       0.33
+     - tt 0.67, 0.52, 0.44; ss_cold 4.17, 1.61, 0.84
+   * - committed
+     - common-mode enable PMOS 1.26 um, Xtsp and Xtsn 0.42/10 um
+     - tt 0.35, ss_cold 0.73, ff_hot 0.45
+     - tt 0.31, ss_cold 0.57, ff_hot 0.57
 
-Every change that speeds the approach at ss_cold (a shorter string, a
-stronger second stage) costs phase margin at ss_cold or ringing at tt, and
-every change that adds margin slows tt. The row stays on the open list with
-the committed figures.
+A smaller top-plate PMOS lowers the kick at tt and ff_hot but leaves the
+charge transfer short of its end at ss_cold, so no single width meets all
+three corners. The row stays on the open list with the committed figures.
+
+4.2 First integrator's common mode at ff_hot
+--------------------------------------------
+
+The common mode is read at the fall of ph2e, and about half of it is made on
+that edge. The top-plate PMOS lifts both summing nodes by about 44 mV at
+ff_hot as it opens, and with the ring amplifier in its dead zone the outputs
+rise with them, which gives 40 mV of common mode at ff_hot and 24 mV at tt.
+The rest stands before the edge. At ff_hot the second stage balances the third
+only with d1 143 to 176 mV below the auto-zeroed trip point, so the summing
+nodes sit 11 to 14 mV above VCM in phase 2. The Cs1 top plates are reset to
+VCM in every phase 1 and return that offset as common-mode charge each clock,
+which the 100 fF Ccm corrects by only 9 % per clock. In precise mode the
+outputs also rise about 3 mV during each hold, most likely from the leak of the
+third-stage PMOS at 85 C (finding B3 of the design review).
+
+The next table lists the attempts, each a settle_int1 run on the extracted
+cell as first drawn (error, tail and common mode in mV), from scratch copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ff_hot fast
+     - ff_hot precise
+     - tt fast
+   * - as first drawn (Xtsp 0.42/10 um)
+     - 0.50, 0.61, 78.7
+     - 0.58, 0.62, 120.3
+     - 0.44, 0.40, 34.8
+   * - Xtsp 6/6 um
+     - 0.79, 1.14, 5.9
+     - 0.80, 1.14, 32.9
+     - 0.54, 0.78, 26.3
+   * - Xtsp 1/1 um
+     - 0.58, 0.84, 5.8
+     - 0.59, 0.88, 39.7
+     - 0.71, 1.15, 13.9
+   * - Xtsp 3/4 um
+     - 0.51, 0.67, 11.8
+     - 0.52, 0.69, 46.8
+     - 0.45, 0.84, 13.0
+   * - Xtsp 6/6 um, ph2e driver three times wider
+     - 0.43, 0.43, 7.4
+     - 0.45, 0.45, 30.2
+     - 1.08, 1.05, 28.5
+   * - Xtsp 4/8 um, Ccm 200 fF
+     - 0.63, 0.88, 32.9
+     - 0.63, 0.87, 55.2
+     - 0.85, 0.47, 6.7
+
+A balanced switch removes the edge's common mode, but every balanced size
+tried raised settle_int1 at tt above 0.4 mV, and the 200 fF Ccm broke the
+layout's metal3 spacing in the capacitor row. With the committed cell the
+first integrator reads 84.0 mV in fast mode and 125.5 mV in precise mode at
+ff_hot. The rows stay open until both the switch's charge and the phase-2
+offset of the summing nodes are reduced.
+
+4.3 Second integrator at ss_cold
+--------------------------------
+
+The second integrator's tail at ss_cold is large-signal ringing across the dead
+zone. Its third stage swings between sourcing and sinking about every 15 ns,
+and what is left in the last 2 ns depends on how many swings fit into the
+phase. The small-signal bench gives 60 deg at 33 MHz there (section 3.6), so
+the swing comes from the dead zone itself, where the loop has no gain until the
+error leaves it, and not from the linear margin. At tt it swings with a
+period of 6 to 7 ns, so its tail moves between 0.06 and 1 mV with small
+changes. CL2 of 1.0, 1.5, 2.0 and 3.0 pF gave 5.24, 3.97, 1.99 and 4.15 mV at
+ss_cold, and a fast string of 11 um or a second stage 1.5 times wider did not
+help (1.78 and 1.99 mV with CL2 at 2 pF). The wider common-mode switches of
+section 4.1 brought it from 3.83 to 1.46 mV and moved the tt tail from 0.06 to
+0.57 mV. One cell serves both integrators, so a change aimed at the second
+loop reaches the first. The row stays on the open list.
 
 5. Noise estimate
 =================
@@ -423,44 +532,46 @@ Coff kT/C (88.9 and 94.9 dB) and second-integrator (93 and 99 dB) lines.
      - Amplifier
      - Implied SNDR
    * - tt, fast
-     - 82.6 dB
-     - 86.0 dB
+     - 82.5 dB
+     - 85.9 dB
      - 80.9 dB
      - 69.0 dB
    * - ss_cold, fast
-     - 67.6 dB
+     - 75.1 dB
      - 92.2 dB
-     - 67.6 dB
-     - 65.4 dB
+     - 75.0 dB
+     - 68.3 dB
    * - ff_hot, fast
-     - 74.5 dB
-     - 81.8 dB
-     - 73.7 dB
-     - 68.0 dB
+     - 73.5 dB
+     - 81.6 dB
+     - 72.9 dB
+     - 67.7 dB
    * - tt, precise
-     - 93.1 dB
-     - 92.6 dB
-     - 89.8 dB
-     - 85.0 dB
+     - 92.8 dB
+     - 92.4 dB
+     - 89.6 dB
+     - 84.9 dB
    * - ss_cold, precise
-     - 83.7 dB
-     - 97.4 dB
-     - 83.5 dB
-     - 81.8 dB
+     - 82.5 dB
+     - 97.2 dB
+     - 82.4 dB
+     - 81.0 dB
    * - ff_hot, precise
-     - 82.6 dB
+     - 82.5 dB
      - 87.8 dB
-     - 81.5 dB
+     - 81.4 dB
      - 80.3 dB
 
-In fast mode the estimate falls below 68.5 dB at ss_cold and ff_hot. Both
-follow the loop's small-signal behaviour: at ss_cold the 28 deg of phase
-margin peaks the closed-loop noise, and at ff_hot the 241 MHz crossover widens
-its bandwidth. A fast string of 18 um raised the estimate to 78.3 dB at
-ss_cold and 74.8 dB at ff_hot (implied SNDR 68.5 and 68.2 dB) and lowered it
-to 83.4 dB at tt, but slowed settle_int1 at tt to 0.98 mV (own scratch
-copies), so it was not taken. The noise stays on the open list with the loop
-model, whose rows it feeds.
+In fast mode the estimate falls below 68.5 dB at ss_cold and ff_hot, and at
+ff_hot below the specification's 68 dB. Both follow the loop's small-signal
+behaviour: at ss_cold the 38 deg of phase margin peaks the closed-loop noise,
+and at ff_hot the 235 MHz crossover widens its bandwidth. With minimum
+common-mode enable switches the ss_cold line was 67.6 dB (65.4 dB implied),
+so the wider switches of section 4.1 gained 7 dB there. A fast string of
+18 um raised the estimate at ss_cold and ff_hot by about 1 dB and lowered it
+at tt by 2.5 dB, but slowed settle_int1 at tt to 0.98 mV (own scratch copies
+of the first drawn cell), so it was not taken. The noise stays on the open
+list with the loop model, whose rows it feeds.
 
 6. Simulation speed and CI time
 ===============================
@@ -815,11 +926,11 @@ each auto-zeroed, gain little from interleaving. The failures met were these.
   string node; the schematic stays stable with 3 fF more at each and cycles
   with 5 fF more. CL2 was raised from 0.6 to 1.2 pF, which gives a tail of
   0.06 mV at tt on the extracted cell.
-- First integrator's common mode at ff_hot: it reads 78.7 mV on the extracted
-  cell against 13.3 mV on the schematic. The plates' imbalance is not the
-  cause (83 mV with all wiring at the plates removed); without the wiring at d1
-  it is 48 mV, so it grows with the loading of the internal nodes. It stays on
-  the open list.
+- First integrator's common mode at ff_hot: it read 78.7 mV on the extracted
+  cell as first drawn, against 13.3 mV on the schematic. The plates' imbalance
+  is not the cause (83 mV with all wiring at the plates removed). Without the
+  wiring at d1 it is 48 mV, so it grows with the loading of the internal
+  nodes. Section 4.2 gives its mechanism, and it stays on the open list.
 - Rule faults met while drawing: a well notch beside the auto-zero switch, a
   metal1 notch at the resistor heads, a via stack alone under metal3's minimum
   area, link vias against metal3 risers of the capacitors (met3.2), and MIM

@@ -51,12 +51,11 @@ doc/notes.rst.
 | Start-up (E) | 64 clocks | 38 / 11 | 40 / 12 | 39 / **never** |
 | Power (E) | 1.5 / 0.5 mW | 0.45 / 0.40 | | |
 | Third-stage idle current (S) | | 0.131 / 0.038 uA | 0.055 / 0.029 uA | 1.92 / 0.95 uA |
-| First loop, crossover and phase margin (S) | | 48 MHz, 80 deg | 123 MHz, 28 deg | 241 MHz, 60 deg |
-| Second loop, crossover and phase margin (S) | | 22 MHz, 84 deg | 62 MHz, 34 deg | 124 MHz, 65 deg |
+| First loop, crossover and phase margin (S) | | 47.6 MHz, 78 deg | 106 MHz, 38 deg | 235 MHz, 58 deg |
+| Second loop, crossover and phase margin (S) | | 13.9 MHz, 85 deg | 33.3 MHz, 60 deg | 80.5 MHz, 71 deg |
 | Ring amplifier area (layout) | | 4,160 um² | | |
 
-The loop rows are in fast mode, the second with CL2 at 0.6 pF (design notes,
-section 3.6). The loop model, the agreement runs and the decimator's flow are
+The loop rows are in fast mode (design notes, section 3.6). The loop model, the agreement runs and the decimator's flow are
 not built yet and stand on the open list.
 
 ## Use

@@ -58,7 +58,9 @@ Cdout  dout 0 20f
 .ic v(xlat.q)=0 v(xlat.qb)={vdd}
 
 * Sub-millivolt tails need tight tolerances and a fine time step.
-.options reltol=1e-4 vntol=1e-7
+* Settling is read to 0.1 mV, so the configuration's trtol is put back to
+* the simulator's default here.
+.options reltol=1e-4 vntol=1e-7 trtol=7
 .tran {tclk/250} {tstop}
 
 .control

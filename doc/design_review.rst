@@ -201,14 +201,14 @@ otherwise.
      - The first two stages are low-threshold devices, which keep 0.46 V of
        overdrive at ss_cold where standard inverters sat in subthreshold. The
        auto-zero switch is a transmission gate that zeroes 1 pF within the
-       phase at ss_cold. The common-mode plates' enable PMOS is 1.26 um, so
-       the plates keep up with the outputs at ss_cold. The first loop still
-       misses settle_int1 at ss_cold (0.73 mV, tail 0.57 mV on the extracted
-       cell), and its small-signal phase margin there is 38 deg in fast
-       mode.
+       phase at ss_cold. The first loop still misses settle_int1 and its tail
+       row at ss_cold (5.08 and 2.95 mV on the extracted cell), because the
+       common-mode plates lag the outputs through their minimum enable
+       switches (design notes, section 4.1), and its small-signal phase
+       margin there is 28 deg in fast mode.
      - loopgain_int1 at every corner (``make loopgain``); settle_int1,
-       int1_stable_fast and the dc rows at ss_cold (open list for
-       settle_int1)
+       int1_stable_fast and the dc rows at ss_cold (open list for the first
+       two)
    * - C2
      - At ff_hot the third stage held its balance more than 10 mV away from
        the stored trip point, ringamp_op printed empty figures, and the first
@@ -219,7 +219,7 @@ otherwise.
        0.5 um low-threshold device that turns off at ff_hot. ringamp_op sweeps
        50 mV and finds its balance at every corner and crossing, and a measure
        that finds nothing fails the run. On the extracted cell the first
-       integrator's common mode at ff_hot is still 84.0 mV in fast mode
+       integrator's common mode at ff_hot is still 78.7 mV in fast mode
        (design notes, section 4.2), half of it from the top-plate switch's
        charge as it opens and half from the summing nodes' offset in
        phase 2.
@@ -231,10 +231,10 @@ otherwise.
      - serious
      - The redesigned chain gives a 48 MHz crossover with 80 deg at tt, and
        the Cs2 top-plate reset switch was made small, whose charge had kicked
-       y1 at the end of the phase. settle_int1 at tt is 0.35 mV on the
+       y1 at the end of the phase. settle_int1 at tt is 0.44 mV on the
        extracted cell, against 0.4 mV.
-     - settle_int1 at tt (the row is open at ss_cold and ff_hot, with the
-       attempts in the design notes, section 4.1)
+     - settle_int1 (open list, with the attempts in the design notes,
+       section 4.1)
    * - C4
      - At ss_cold MODE changed the idle current by 4 % (0.175 and 0.169 uA),
        and the dead zone moved with the supply.
@@ -250,10 +250,12 @@ otherwise.
      - The common-mode plates switched through single low-threshold PMOS
        devices with almost no gate drive at ss_cold.
      - moderate
-     - All eight common-mode switches are transmission gates, and the
-       enable switches' PMOS is 1.26 um, three times the width of the first
-       gates, so the plates follow the outputs within the phase at ss_cold.
-     - int1_cm_* and int2_cm_* at ss_cold
+     - All eight common-mode switches are transmission gates. Their
+       minimum enable switches still leave the plates 4 to 29 mV behind the
+       outputs at the end of the phase at ss_cold. A PMOS three times wider
+       removed that lag but left a gain error (design notes, section 4.1).
+     - int1_cm_* and int2_cm_* at ss_cold; int1_stable_fast at ss_cold
+       (open list)
    * - C6
      - The dc, fullscale and ripple figures compared readings with levels
        written into the script, so a deck run at another level printed a wrong
@@ -299,10 +301,12 @@ otherwise.
      - CI took about 3.3 core-hours, of which dc was 1.6 h and ripple 0.9 h,
        and must end within 120 minutes on 2 cores.
      - serious
-     - The whole-modulator benches run at reltol 1.5e-3, which moved the dc
-       readings at tt by 0.009 %FS or less against 1e-3; reltol 2e-3 moved
-       them by 0.034 %FS and was not taken. CI's wall and CPU time are
-       recorded in the design notes, section 6.
+     - The whole-modulator benches run at reltol 1.5e-3 and trtol 10. The
+       first moved the dc readings at tt by 0.009 %FS or less against 1e-3
+       (2e-3 moved them by 0.034 %FS and was not taken), and the second saved
+       a quarter of a precise-mode dc run for a shift of 0.021 %FS. A whole
+       ``.ci/run`` took CI_CPU of CPU time and CI_WALL of wall time on eight
+       cores (design notes, section 6).
      - the recorded CPU time of a whole ``.ci/run``
    * - B1
      - At -40 C with a 1.98 V supply the second stage runs in triode with
@@ -339,7 +343,7 @@ otherwise.
      - moderate
      - Not changed. The dc rows measure the whole error at ff_hot in both
        modes, and the first integrator's common mode in precise mode at
-       ff_hot (125.5 mV on the extracted cell) is on the open list. A header
+       ff_hot (120.3 mV on the extracted cell) is on the open list. A header
        switch in series with the third-stage PMOS is the remedy if the dc
        rows need it.
      - dc_*_precise and int1_cm_precise at ff_hot
@@ -350,8 +354,8 @@ otherwise.
      - moderate
      - Not changed beyond the matched first two stages. The common-mode
        feedback puts 2 Ccm (200 fF) times the error on each summing node per
-       clock; the first integrator settles at 84.0 mV in fast mode and
-       125.5 mV in precise mode at ff_hot on the extracted cell, which is on
+       clock; the first integrator settles at 78.7 mV in fast mode and
+       120.3 mV in precise mode at ff_hot on the extracted cell, which is on
        the open list.
      - int1_cm_fast and int1_cm_precise at ff_hot
    * - B5
@@ -366,7 +370,8 @@ otherwise.
        the loop model, the agreement runs and the flow are added, and a
        precise-mode clock costs about 1.4 times a fast one.
      - moderate
-     - The whole-modulator benches run at reltol 1.5e-3, and the CPU time of
-       a whole ``.ci/run`` is recorded beside its wall time (design notes,
-       section 6). The model, agreement and flow are not built yet.
+     - The whole-modulator benches run at reltol 1.5e-3 and trtol 10, and the
+       CPU time of a whole ``.ci/run`` is recorded beside its wall time
+       (design notes, section 6). The model, agreement and flow are not built
+       yet.
      - the recorded CPU time of ``.ci/run``

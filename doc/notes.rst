@@ -305,8 +305,7 @@ source, and set the operating point with a large inductor from each output to
 its first-stage gate. They run on the schematic. The next table gives the DC
 loop gain, the crossover and the phase margin, from ``signoff sim
 benches/characterise.toml loopgain_int1 loopgain_int2 --corner C --schematic
---at mode=0,1``, with the committed cells (CL2 1.2 pF, common-mode enable
-PMOS 1.26 um).
+--at mode=0,1`` with the committed cells (CL2 1.2 pF).
 
 .. list-table::
    :header-rows: 1
@@ -316,31 +315,29 @@ PMOS 1.26 um).
      - ss_cold
      - ff_hot
    * - first, fast
-     - 62.2 dB, 47.6 MHz, 78 deg
-     - 78.2 dB, 106 MHz, 38 deg
-     - 55.8 dB, 235 MHz, 58 deg
+     - 62.2 dB, 48.3 MHz, 80 deg
+     - 78.2 dB, 123 MHz, 28 deg
+     - 55.8 dB, 241 MHz, 60 deg
    * - first, precise
-     - 62.6 dB, 15.2 MHz, 85 deg
-     - 78.8 dB, 83.1 MHz, 52 deg
-     - 56.5 dB, 157 MHz, 70 deg
+     - 62.6 dB, 15.4 MHz, 86 deg
+     - 78.8 dB, 102 MHz, 40 deg
+     - 56.5 dB, 159 MHz, 72 deg
    * - second, fast
-     - 52.5 dB, 13.9 MHz, 85 deg
-     - 69.2 dB, 33.3 MHz, 60 deg
-     - 45.5 dB, 80.5 MHz, 71 deg
+     - 52.5 dB, 13.9 MHz, 86 deg
+     - 69.2 dB, 41.5 MHz, 51 deg
+     - 45.5 dB, 81.4 MHz, 72 deg
    * - second, precise
      - 53.0 dB, 4.4 MHz, 89 deg
-     - 69.8 dB, 21.2 MHz, 75 deg
-     - 46.2 dB, 48.0 MHz, 80 deg
+     - 69.8 dB, 27.6 MHz, 73 deg
+     - 46.2 dB, 48.4 MHz, 81 deg
 
 The crossover spreads by a factor of 5 from tt to ff_hot, and the phase margin
-of the first loop at ss_cold in fast mode (38 deg) is below what a linear
-design would accept. With minimum common-mode enable switches the same bench
-gave 28 deg there, and 34 deg for the second loop with CL2 at 0.6 pF. In
-transient the ring amplifier does not sit at this small-signal point. Once its
-error is inside the dead zone its third stage carries less than the idle
-current, so the first integrator's tail at ss_cold was a one-sided creep
-(section 4.1), while the second integrator's is ringing across the dead zone
-(section 4.3).
+of the first loop at ss_cold in fast mode (28 deg) is below what a linear
+design would accept. In transient the ring amplifier does not sit at this
+small-signal point. Once its error is inside the dead zone its third stage
+carries less than the idle current, so the first integrator's tail at ss_cold
+is a one-sided creep (section 4.1), while the second integrator's is ringing
+across the dead zone (section 4.3).
 
 4. Integrator settling
 ======================
@@ -349,24 +346,23 @@ current, so the first integrator's tail at ss_cold was a one-sided creep
 --------------------
 
 The settle_int1 row (0.4 mV from 20 ns to the end of the phase, on the
-extracted ring amplifier) is met at tt and not at ss_cold or ff_hot. At ff_hot
-most of what is left is the charge that the opening top-plate switches (Xtsp
-and Xtsn, 0.42/10 um) put on the summing nodes in the last 0.15 ns of the
-phase. Their NMOS opens on ph2e ahead of their PMOS on ph2eb, so the two kicks
-land apart, and their differential part sets the tail.
+extracted ring amplifier) is not met. At tt and ff_hot the first integrator
+comes within 0.44 and 0.49 mV, and most of what is left is the charge that
+the opening top-plate switches (Xtsp and Xtsn, 0.42/10 um) put on the summing
+nodes in the last 0.15 ns of the phase. Their NMOS opens on ph2e ahead of
+their PMOS on ph2eb, so the two kicks land apart, and their differential part
+sets the tail.
 
-At ss_cold the approach was one-sided, with no ringing. In the last 8 ns each
-half stayed on one side of its dead zone, one third-stage device weakly on and
-the other off. The common-mode plates lagged their outputs by 4 to 29 mV at
-the end of the phase, because their minimum enable switches are about
-30 kOhm at ss_cold. That resistance depends on the output level, so the lags
-of the P and N plates did not cancel, and they fed a differential creep into
-the summing nodes. The PMOS of those switches is now 1.26 um wide, which
-brought the ss_cold error from 5.08 to 0.73 mV and the tail from 2.95 to
-0.57 mV.
+At ss_cold the approach is one-sided, with no ringing. In the last 8 ns each
+half stays on one side of its dead zone, one third-stage device weakly on and
+the other off. The common-mode plates lag their outputs by 4 to 29 mV at the
+end of the phase, because their minimum enable switches are about 30 kOhm at
+ss_cold. That resistance depends on the output level, so the lags of the P
+and N plates do not cancel, and they feed a differential creep into the
+summing nodes (scratch copies of the generated decks with more nodes saved).
 
 The settle benches run at reltol 1e-4 with a step of tclk/250. The next table
-records the attempts, each a settle_int1 run in fast mode. Attempts 6 to 9
+records the attempts, each a settle_int1 run in fast mode. Attempts 6 to 10
 ran with ``signoff sim signoff/tahra.toml settle_int1 --corner C --at mode=0``
 on the extracted cell, in scratch copies.
 
@@ -401,31 +397,39 @@ on the extracted cell, in scratch copies.
      - tt 0.41 to 0.81, ss_cold 2.0 to 6.0
      - tt 0.29 to 0.49, ss_cold 1.2 to 3.0
    * - 6
-     - section 3.3 as drawn first, extracted
-     - tt 0.44, ss_cold 5.08, ff_hot 0.49
-     - tt 0.40, ss_cold 2.95, ff_hot 0.61
-   * - 7
      - 0.5 pF added at each first-integrator output, CL2 2 pF, ss_cold
      - 18.5
      - 5.70
-   * - 8
+   * - 7
      - common-mode enable NMOS 1.0 um, PMOS 1.26 um
      - tt 0.43, ss_cold 7.31
      - tt 0.43, ss_cold 4.63, ff_hot 0.51
+   * - 8
+     - common-mode enable PMOS 1.26 um
+     - tt 0.35, ss_cold 0.73, ff_hot 0.45
+     - tt 0.31, ss_cold 0.57, ff_hot 0.57
    * - 9
-     - common-mode enable PMOS 1.26 um, with Xtsp and Xtsn PMOS of 5, 7 and
-       8 um
+     - as 8, with Xtsp and Xtsn PMOS of 5, 7 and 8 um
      - tt 0.39, 0.29, 0.29; ss_cold 6.45, 3.35, 1.90; ff_hot 0.36, 0.33,
        0.33
      - tt 0.67, 0.52, 0.44; ss_cold 4.17, 1.61, 0.84
    * - committed
-     - common-mode enable PMOS 1.26 um, Xtsp and Xtsn 0.42/10 um
-     - tt 0.35, ss_cold 0.73, ff_hot 0.45
-     - tt 0.31, ss_cold 0.57, ff_hot 0.57
+     - section 3.3, drawn cell extracted
+     - tt 0.44, ss_cold 5.08, ff_hot 0.49
+     - tt 0.40, ss_cold 2.95, ff_hot 0.61
 
-A smaller top-plate PMOS lowers the kick at tt and ff_hot but leaves the
-charge transfer short of its end at ss_cold, so no single width meets all
-three corners. The row stays on the open list with the committed figures.
+Attempt 8 met the first integrator's tail at every corner and settle_int1 at
+tt, and raised the second integrator's tail at tt from 0.06 to 0.57 mV. It
+was committed and taken out again after a whole ``signoff run
+signoff/tahra.toml``: the wider PMOS opens at the end of every integrating
+phase and leaves a charge that follows the output, which acts as a gain error.
+The readings at ±0.75 FS moved from 0.10 to 0.20 %FS at tt, and dc_neg_fast
+at ss_cold from 0.089 to 0.332 %FS, over its 0.3 %FS limit. A smaller
+top-plate PMOS lowers the kick at tt and ff_hot but leaves the charge transfer
+short of its end at ss_cold (attempt 9), so no single width meets all three
+corners. The row stays on the open list with the committed figures. The
+enable switch's charge would have to be cancelled, for example by a
+half-width dummy on the opposite phase, before its PMOS can be widened.
 
 4.2 First integrator's common mode at ff_hot
 --------------------------------------------
@@ -443,7 +447,7 @@ outputs also rise about 3 mV during each hold, most likely from the leak of the
 third-stage PMOS at 85 C (finding B3 of the design review).
 
 The next table lists the attempts, each a settle_int1 run on the extracted
-cell as first drawn (error, tail and common mode in mV), from scratch copies.
+cell (error, tail and common mode in mV), from scratch copies.
 
 .. list-table::
    :header-rows: 1
@@ -452,7 +456,7 @@ cell as first drawn (error, tail and common mode in mV), from scratch copies.
      - ff_hot fast
      - ff_hot precise
      - tt fast
-   * - as first drawn (Xtsp 0.42/10 um)
+   * - committed (Xtsp 0.42/10 um)
      - 0.50, 0.61, 78.7
      - 0.58, 0.62, 120.3
      - 0.44, 0.40, 34.8
@@ -479,9 +483,7 @@ cell as first drawn (error, tail and common mode in mV), from scratch copies.
 
 A balanced switch removes the edge's common mode, but every balanced size
 tried raised settle_int1 at tt above 0.4 mV, and the 200 fF Ccm broke the
-layout's metal3 spacing in the capacitor row. With the committed cell the
-first integrator reads 84.0 mV in fast mode and 125.5 mV in precise mode at
-ff_hot. The rows stay open until both the switch's charge and the phase-2
+layout's metal3 spacing in the capacitor row. The rows stay open until both the switch's charge and the phase-2
 offset of the summing nodes are reduced.
 
 4.3 Second integrator at ss_cold
@@ -490,16 +492,20 @@ offset of the summing nodes are reduced.
 The second integrator's tail at ss_cold is large-signal ringing across the dead
 zone. Its third stage swings between sourcing and sinking about every 15 ns,
 and what is left in the last 2 ns depends on how many swings fit into the
-phase. The small-signal bench gives 60 deg at 33 MHz there (section 3.6), so
-the swing comes from the dead zone itself, where the loop has no gain until the
-error leaves it, and not from the linear margin. At tt it swings with a
-period of 6 to 7 ns, so its tail moves between 0.06 and 1 mV with small
-changes. CL2 of 1.0, 1.5, 2.0 and 3.0 pF gave 5.24, 3.97, 1.99 and 4.15 mV at
-ss_cold, and a fast string of 11 um or a second stage 1.5 times wider did not
-help (1.78 and 1.99 mV with CL2 at 2 pF). The wider common-mode switches of
-section 4.1 brought it from 3.83 to 1.46 mV and moved the tt tail from 0.06 to
-0.57 mV. One cell serves both integrators, so a change aimed at the second
-loop reaches the first. The row stays on the open list.
+phase. The small-signal bench gives 51 deg at 41.5 MHz there (section 3.6), so the
+swing comes from the dead zone itself, where the loop has no gain until the
+error leaves it, and not from the linear margin. At tt it swings with a period
+of 6 to 7 ns, so its tail moves between 0.06 and 1 mV with small changes.
+
+The attempts ran in scratch copies with ``signoff sim signoff/tahra.toml
+settle_int2 --corner C --at mode=0`` on the extracted cell. CL2 of 2 pF gave
+1.99 mV at ss_cold and raised the tt tail to 0.66 mV. With it, a fast string
+of 11 um gave 1.78 mV and a second stage 1.5 times wider 1.99 mV, and CL2 of
+3 pF with the first integrator's switches twice as wide gave 4.15 mV. The
+wider common-mode switches of attempt 8 in section 4.1 gave 1.46 mV, and with
+them CL2 of 1.0 and 1.5 pF gave 5.24 and 3.97 mV. One cell serves both
+integrators, so a change aimed at the second loop reaches the first. The row
+stays on the open list with 3.83 mV at ss_cold.
 
 5. Noise estimate
 =================
@@ -564,14 +570,12 @@ Coff kT/C (88.9 and 94.9 dB) and second-integrator (93 and 99 dB) lines.
 
 In fast mode the estimate falls below 68.5 dB at ss_cold and ff_hot, and at
 ff_hot below the specification's 68 dB. Both follow the loop's small-signal
-behaviour: at ss_cold the 38 deg of phase margin peaks the closed-loop noise,
-and at ff_hot the 235 MHz crossover widens its bandwidth. With minimum
-common-mode enable switches the ss_cold line was 67.6 dB (65.4 dB implied),
-so the wider switches of section 4.1 gained 7 dB there. A fast string of
-18 um raised the estimate at ss_cold and ff_hot by about 1 dB and lowered it
-at tt by 2.5 dB, but slowed settle_int1 at tt to 0.98 mV (own scratch copies
-of the first drawn cell), so it was not taken. The noise stays on the open
-list with the loop model, whose rows it feeds.
+behaviour: at ss_cold the 28 deg of phase margin peaks the closed-loop noise,
+and at ff_hot the 241 MHz crossover widens its bandwidth. A fast string of
+18 um raised the estimate at ss_cold and ff_hot and lowered it at tt by
+2.5 dB, but slowed settle_int1 at tt to 0.98 mV (own scratch copies, before
+the switches were sized for ss_cold), so it was not taken. The noise stays on
+the open list with the loop model, whose rows it feeds.
 
 6. Simulation speed and CI time
 ===============================
@@ -581,10 +585,34 @@ accepted time points and five Newton iterations each. On a 64-clock run at tt
 in fast mode with a step limit of tclk/20, the default sparse solver took
 57 s, KLU 39 s, and KLU with device bypass 31 s, with the same time points and
 iterations. The sign-off configuration sets ``klu bypass=1`` for every
-simulation and a reltol of 1.5e-3. Against 1e-3, the dc bench's readings at tt
-moved by at most 0.009 %FS at 1.5e-3 and by 0.034 %FS at 2e-3, so 2e-3 was
-not taken. A reading rests on a chaotic bitstream, so any setting moves the
-bits, and each setting is judged on the readings through sinc3.
+simulation, a reltol of 1.5e-3 and a trtol of 10. A reading rests on a
+chaotic bitstream, so any setting moves the bits, and each setting is judged
+on the readings through sinc3, whose own quantisation is about 0.04 %FS.
+Against reltol 1e-3, the dc bench's readings at tt moved by at most
+0.009 %FS at 1.5e-3 and by 0.034 %FS at 2e-3, so 2e-3 was not taken. The next
+table compares one precise-mode dc run at tt (``signoff sim
+signoff/tahra.toml dc --corner tt --at mode=1 --samples 0``, three runs side
+by side on the same machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings beyond klu, bypass and reltol 1.5e-3
+     - CPU time
+     - Reading errors at +0.25 and -0.5 FS
+   * - none
+     - 402 s
+     - 0.047, 0.043 %FS
+   * - abstol 1e-10
+     - 411 s
+     - 0.027, 0.074 %FS
+   * - trtol 10
+     - 306 s
+     - 0.026, 0.037 %FS
+
+A looser abstol saved nothing, while trtol 10 saved a quarter of the time and
+moved the readings by 0.021 %FS at most, so it was taken. The settle benches
+read their figures to 0.1 mV, so they put trtol back to its default of 7.
 
 The settle benches run 36 clocks at reltol 1e-4 with a step limit of
 tclk/250. The startup bench holds its step to 0.5 ns in both modes. With the
@@ -595,7 +623,7 @@ mode), its first runs showed the second integrator's common mode moving by
 same runs settle cleanly and read 38 and 11 clocks (``signoff sim
 signoff/tahra.toml startup --corner tt``, in scratch copies of the deck). A
 dc run at tt in fast mode with the same 0.5 ns limit read 0.025 and
-0.063 %FS, against 0.038 and 0.057 %FS with the committed step, a shift
+0.063 %FS, against 0.038 and 0.057 %FS with tclk/20 (both at trtol 7), a shift
 within the sinc3 quantisation of about 0.04 %FS, for 1.6 times the time points,
 so the readout benches keep tclk/20.
 
@@ -614,9 +642,9 @@ the longest single simulations.
 7. Corners
 ==========
 
-The next table gives every transistor row at the three corners, from ``signoff
-run signoff/tahra.toml``, with the ring amplifier extracted from its layout
-and the other blocks as schematics. Rows with mismatch give the worst of their
+The next table gives every transistor row at the three corners, from one
+``signoff run signoff/tahra.toml`` of the committed design, with the ring
+amplifier extracted from its layout and the other blocks as schematics. Rows with mismatch give the worst of their
 fixed-seed samples at tt. Figures in bold miss their limit.
 
 .. list-table::
@@ -629,37 +657,37 @@ fixed-seed samples at tt. Figures in bold miss their limit.
      - ff_hot
    * - dc_pos_fast, dc_neg_fast
      - 0.3 %FS
-     - 0.038, 0.057
-     - 0.091, 0.089
-     - 0.006, 0.037
+     - 0.029, 0.038
+     - 0.029, 0.072
+     - 0.006, 0.039
    * - dc_pos_precise, dc_neg_precise
      - 0.3 %FS
-     - 0.047, 0.043
-     - 0.073, 0.015
-     - 0.010, 0.034
+     - 0.026, 0.037
+     - 0.069, 0.120
+     - 0.010, 0.040
    * - dc rows, four mismatch samples, fast and precise
      - 0.3 %FS
-     - 0.082, 0.066
+     - 0.060, 0.060
      -
      -
    * - ripple_pos, ripple_neg
      - 0.25 %FS
-     - 0.000, 0.020
-     - **0.292**, 0.154
-     - 0.001, 0.002
+     - 0.013, 0.020
+     - 0.090, 0.082
+     - 0.020, 0.033
    * - ripple rows, later edges and two mismatch samples
      - 0.25 %FS
-     - 0.053
+     - 0.074
      -
      -
    * - function_fullscale
      - 0.5 %FS
-     - 0.100
+     - 0.108
      - 0.037
-     - 0.096
+     - 0.024
    * - function_typical
      - 0.5 %FS
-     - 0.098
+     - 0.062
      -
      -
    * - settle_int1
@@ -694,17 +722,23 @@ fixed-seed samples at tt. Figures in bold miss their limit.
      - 39, **never**
    * - power_fast, power_precise
      - 1.5, 0.5 mW
-     - 0.452, 0.399
+     - 0.456, 0.385
      -
      -
 
-The misses have two causes. At ss_cold in fast mode both loops have little
-phase margin (28 and 34 deg, section 3.6), so the first integrator is still
-moving at the end of its phase, and the ripple row at +0.25 FS follows it. At
-ff_hot the first integrator's common mode follows the drawn cell's loading of
-d1 (section 11), and the precise-mode start-up waits on it. The zero-input
-reading over the four mismatch samples is 0.59 %FS (three sigma) in fast mode
-and 0.60 %FS in precise mode, a figure the specification only reports.
+The misses have two causes. At ss_cold in fast mode the first integrator is
+still creeping at the end of its phase behind its common-mode plates, and the
+second rings across its dead zone (sections 4.1 and 4.3). At ff_hot the first integrator's common mode is made by
+the top-plate switch's charge and the summing nodes' offset in phase 2
+(section 4.2), and the precise-mode start-up waits on it.
+
+The readings at ss_cold in fast mode rest on an integrator that is still
+moving at the end of its phase, and they scatter with any change that moves
+the bitstream. ripple_pos at ss_cold read 0.292 %FS, over its limit, with
+trtol 7 and 0.090 %FS with trtol 10, and dc_neg_fast there 0.089 and
+0.072 %FS. The zero-input reading over the four mismatch samples spans -0.41
+to 0.64 %FS (mean and three sigma) in fast mode and -0.36 to 0.58 %FS in
+precise mode, a figure the specification only reports.
 
 8. Crossings
 ============
@@ -714,7 +748,9 @@ the specification's ranges: ss at -40 C and 1.98 V (ss198), ff at 85 C and
 1.62 V (ff162), and typical transistors with the passives' high and low
 corners (rc_high, rc_low). settle_int1 runs on the extracted ring amplifier,
 and the ring amplifier's operating point and loop gain on the schematic. The
-next table gives the figures, in fast mode unless a mode is named.
+next table gives the figures of one ``make crossings`` of the committed
+design, in fast mode unless a mode is named. Figures in bold miss a row of the
+specification.
 
 .. list-table::
    :header-rows: 1
@@ -740,10 +776,10 @@ next table gives the figures, in fast mode unless a mode is named.
      - 62.1 dB, 26.5 MHz, 85 deg
      - 62.4 dB, 93.3 MHz, 70 deg
    * - Second loop: DC gain, crossover, phase margin
-     - 61.9 dB, 0.57 MHz, 89 deg
-     - 45.7 dB, 127 MHz, 61 deg
-     - 53.0 dB, 12.2 MHz, 87 deg
-     - 52.1 dB, 44.9 MHz, 77 deg
+     - 61.9 dB, 0.35 MHz, 90 deg
+     - 45.7 dB, 83.0 MHz, 68 deg
+     - 53.0 dB, 7.6 MHz, 88 deg
+     - 52.1 dB, 28.2 MHz, 81 deg
    * - settle_int1 error and tail (limit 0.4 mV)
      - **0.62**, 0.37 mV
      - **0.56**, 0.56 mV
@@ -777,10 +813,12 @@ large while the transistors are slow and cold, so the string's drop holds the
 third stage 1.3 nA from off in fast mode and the loop crosses over at
 1.24 MHz. The integrator then settles by slewing and by the second stage's
 own gain, and settle_int1 still reaches 0.62 mV, but a loop this slow does not
-recover from a disturbance within a clock. This crossing is kept on the open
-list as crossing_cold_high_supply. With the passives high, the string's drop
-grows by 10 % and the idle current falls to 0.081 uA, and settle_int1 at
-1.22 mV misses as it does at tt. The tt_rc_high and tt_rc_low corners are
+recover from a disturbance within a clock. At ff162 the first integrator
+misses as it does at ff_hot. With the passives high, the string's drop grows
+by 10 % and the idle current falls to 0.081 uA, and settle_int1 at 1.22 mV
+misses as it does at tt. The three crossings are kept on the open list as
+crossing_cold_high_supply, crossing_hot_low_supply and
+crossing_passives_high. The tt_rc_high and tt_rc_low corners are
 added in benches/characterise.toml, since the locked corners hold transistors
 and passives together.
 
@@ -926,8 +964,8 @@ each auto-zeroed, gain little from interleaving. The failures met were these.
   string node; the schematic stays stable with 3 fF more at each and cycles
   with 5 fF more. CL2 was raised from 0.6 to 1.2 pF, which gives a tail of
   0.06 mV at tt on the extracted cell.
-- First integrator's common mode at ff_hot: it read 78.7 mV on the extracted
-  cell as first drawn, against 13.3 mV on the schematic. The plates' imbalance
+- First integrator's common mode at ff_hot: it reads 78.7 mV on the extracted
+  cell, against 13.3 mV on the schematic. The plates' imbalance
   is not the cause (83 mV with all wiring at the plates removed). Without the
   wiring at d1 it is 48 mV, so it grows with the loading of the internal
   nodes. Section 4.2 gives its mechanism, and it stays on the open list.

@@ -35,28 +35,29 @@ doc/notes.rst.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DC error at +0.25 FS (E) | 0.3 %FS | 0.038 / 0.047 | 0.091 / 0.073 | 0.006 / 0.010 |
-| DC error at -0.5 FS (E) | 0.3 %FS | 0.057 / 0.043 | 0.089 / 0.015 | 0.037 / 0.034 |
-| DC errors, four mismatch samples, worst (E) | 0.3 %FS | 0.082 / 0.066 | | |
-| Reading shift under ripple, +0.25 FS (E) | 0.25 %FS | 0.000 | **0.292** | 0.001 |
-| Reading shift under ripple, -0.5 FS (E) | 0.25 %FS | 0.020 | 0.154 | 0.002 |
-| Ripple shift, later edges and mismatch, worst (E) | 0.25 %FS | 0.053 | | |
-| Readings at ±0.75 FS, no offset removed (E) | 0.5 %FS | 0.100 | 0.037 | 0.096 |
-| Sine words against the input (E) | 0.5 %FS | 0.098 | | |
+| DC error at +0.25 FS (E) | 0.3 %FS | 0.029 / 0.026 | 0.029 / 0.069 | 0.006 / 0.010 |
+| DC error at -0.5 FS (E) | 0.3 %FS | 0.038 / 0.037 | 0.072 / 0.120 | 0.039 / 0.040 |
+| DC errors, four mismatch samples, worst (E) | 0.3 %FS | 0.060 / 0.060 | | |
+| Reading shift under ripple, +0.25 FS (E) | 0.25 %FS | 0.013 | 0.090 | 0.020 |
+| Reading shift under ripple, -0.5 FS (E) | 0.25 %FS | 0.020 | 0.082 | 0.033 |
+| Ripple shift, later edges and mismatch, worst (E) | 0.25 %FS | 0.074 | | |
+| Readings at ±0.75 FS, no offset removed (E) | 0.5 %FS | 0.108 | 0.037 | 0.024 |
+| Sine words against the input (E) | 0.5 %FS | 0.062 | | |
 | First integrator settling error (E) | 0.4 mV | **0.44** | **5.08** | **0.49** |
 | First integrator tail, peak-to-peak (E) | 1 mV | 0.40 / 0.40 | **2.95** / 0.44 | 0.61 / 0.62 |
 | First integrator common mode (E) | 50 mV | 34.8 / 40.7 | 15.5 / 11.8 | **78.7** / **120.3** |
 | Second integrator tail, peak-to-peak (E) | 1 mV | 0.056 / 0.036 | **3.83** / 0.37 | 0.14 / 0.031 |
 | Second integrator common mode (E) | 50 mV | 18.5 / 21.5 | 15.9 / 2.2 | 32.0 / 39.8 |
 | Start-up (E) | 64 clocks | 38 / 11 | 40 / 12 | 39 / **never** |
-| Power (E) | 1.5 / 0.5 mW | 0.45 / 0.40 | | |
+| Power (E) | 1.5 / 0.5 mW | 0.46 / 0.38 | | |
 | Third-stage idle current (S) | | 0.131 / 0.038 uA | 0.055 / 0.029 uA | 1.92 / 0.95 uA |
-| First loop, crossover and phase margin (S) | | 47.6 MHz, 78 deg | 106 MHz, 38 deg | 235 MHz, 58 deg |
-| Second loop, crossover and phase margin (S) | | 13.9 MHz, 85 deg | 33.3 MHz, 60 deg | 80.5 MHz, 71 deg |
+| First loop, crossover and phase margin (S) | | 48.3 MHz, 80 deg | 123 MHz, 28 deg | 241 MHz, 60 deg |
+| Second loop, crossover and phase margin (S) | | 13.9 MHz, 86 deg | 41.5 MHz, 51 deg | 81.4 MHz, 72 deg |
 | Ring amplifier area (layout) | | 4,160 um² | | |
 
-The loop rows are in fast mode (design notes, section 3.6). The loop model, the agreement runs and the decimator's flow are
-not built yet and stand on the open list.
+The loop rows are in fast mode (design notes, section 3.6). The area comes
+from `signoff run signoff/ringamp.toml`. The loop model, the agreement runs
+and the decimator's flow are not built yet and stand on the open list.
 
 ## Use
 

@@ -634,18 +634,23 @@ and the readings did not move between the two tolerances.
 
 The whole CI run (``.ci/run`` in a fresh clone with an empty HOME, tests,
 layout and ``signoff run`` on both configurations, with every bench at its
-corners and samples and every fault) took CI_WALL of wall time and CI_CPU
-of CPU time (user plus system) on this machine's eight cores. The largest
-shares are the dc and ripple benches, whose precise-mode runs at ss_cold are
-the longest single simulations.
+corners and samples and every fault) took 1,403 s of wall time and 9,074 s,
+2.52 core-hours, of CPU time (user plus system) on this machine's eight
+cores, and ended with SIGNOFF OPEN on both configurations. By the run folders'
+times, the dc bench takes 52 % of the simulation time, ripple 25 %, and
+fullscale and startup 6 % each. On two cores the same work would take about
+80 minutes. Two whole ``signoff run signoff/tahra.toml`` runs, each beside
+a ``make crossings`` on the same machine, took 11,675 s of CPU time at trtol 7
+(on a design since reverted, section 4.1) and 9,804 s at trtol 10.
 
 7. Corners
 ==========
 
 The next table gives every transistor row at the three corners, from one
 ``signoff run signoff/tahra.toml`` of the committed design, with the ring
-amplifier extracted from its layout and the other blocks as schematics. Rows with mismatch give the worst of their
-fixed-seed samples at tt. Figures in bold miss their limit.
+amplifier extracted from its layout and the other blocks as schematics. Rows
+with mismatch give the worst of their fixed-seed samples at tt. Figures in
+bold miss their limit.
 
 .. list-table::
    :header-rows: 1
@@ -728,9 +733,10 @@ fixed-seed samples at tt. Figures in bold miss their limit.
 
 The misses have two causes. At ss_cold in fast mode the first integrator is
 still creeping at the end of its phase behind its common-mode plates, and the
-second rings across its dead zone (sections 4.1 and 4.3). At ff_hot the first integrator's common mode is made by
-the top-plate switch's charge and the summing nodes' offset in phase 2
-(section 4.2), and the precise-mode start-up waits on it.
+second rings across its dead zone (sections 4.1 and 4.3). At ff_hot the first
+integrator's common mode is made by the top-plate switch's charge and the
+summing nodes' offset in phase 2 (section 4.2), and the precise-mode start-up
+waits on it.
 
 The readings at ss_cold in fast mode rest on an integrator that is still
 moving at the end of its phase, and they scatter with any change that moves
@@ -809,8 +815,8 @@ specification.
 Every row of the switch, comparator and clock generator benches is met at
 every crossing, and no 30 uV decision ends after ph2 rises. The ring amplifier
 is the block that moves. At ss198 the whole supply less the thresholds is
-large while the transistors are slow and cold, so the string's drop holds the
-third stage 1.3 nA from off in fast mode and the loop crosses over at
+large while the transistors are slow and cold, so the string's drop leaves
+the third stage idling at 1.3 nA in fast mode and the loop crosses over at
 1.24 MHz. The integrator then settles by slewing and by the second stage's
 own gain, and settle_int1 still reaches 0.62 mV, but a loop this slow does not
 recover from a disturbance within a clock. At ff162 the first integrator
@@ -818,9 +824,9 @@ misses as it does at ff_hot. With the passives high, the string's drop grows
 by 10 % and the idle current falls to 0.081 uA, and settle_int1 at 1.22 mV
 misses as it does at tt. The three crossings are kept on the open list as
 crossing_cold_high_supply, crossing_hot_low_supply and
-crossing_passives_high. The tt_rc_high and tt_rc_low corners are
-added in benches/characterise.toml, since the locked corners hold transistors
-and passives together.
+crossing_passives_high. The tt_rc_high and tt_rc_low corners are added in
+benches/characterise.toml, since the locked corners hold transistors and
+passives together.
 
 9. Switches and clock generator
 ===============================

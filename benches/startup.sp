@@ -65,9 +65,9 @@ CLw    DOUT 0 20f
 
 Xdut   INP INN VREFP VREFN VCM CLK MODE DOUT VDD 0 tahra
 
-* Steps above about 1 ns sustain a numerical common-mode wobble of some
-* 50 mV in the second integrator, which the settling test then reads as a
-* late start, so the step is held to 0.5 ns in both modes.
+* Steps of 2 ns and more sustained a numerical common-mode wobble of 50 to
+* 80 mV in the second integrator, which the settling test read as a late
+* start, so the step is held to 0.5 ns in both modes.
 .tran {tclk/20} {tstop} 0 0.5n uic
 
 .control

@@ -38,10 +38,15 @@ XCcpp  sump cpp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCcpn  sump cpn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCcnp  sumn cnp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCcnn  sumn cnn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XSpp   cpp  yp on off vdd 0 switch_tg wn=0.42 wp=0.42
-XSpn   cpn  yn on off vdd 0 switch_tg wn=0.42 wp=0.42
-XSnp   cnp  yp on off vdd 0 switch_tg wn=0.42 wp=0.42
-XSnn   cnn  yn on off vdd 0 switch_tg wn=0.42 wp=0.42
+XSpp   cpp  yp on off vdd 0 switch_tg wn=0.42 wp=1.26
+XSpn   cpn  yn on off vdd 0 switch_tg wn=0.42 wp=1.26
+XSnp   cnp  yp on off vdd 0 switch_tg wn=0.42 wp=1.26
+XSnn   cnn  yn on off vdd 0 switch_tg wn=0.42 wp=1.26
+* the cell's charge-cancelling dummies, off in this phase
+XMdpp  yp on yp vdd sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.18 as=0.18 pd=1.86 ps=1.86
+XMdnp  yp on yp vdd sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.18 as=0.18 pd=1.86 ps=1.86
+XMdpn  yn on yn vdd sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.18 as=0.18 pd=1.86 ps=1.86
+XMdnn  yn on yn vdd sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.18 as=0.18 pd=1.86 ps=1.86
 
 * ==============================================================================
 * Analysis

@@ -20,18 +20,23 @@ XMmp  modeb mode vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.
 * auto-zero and move to the outputs when the amplifier is enabled, which puts
 * 2 Ccm times the output common-mode error on each summing node every clock.
 * Transmission gates pass the plates anywhere in the output range at ss_cold.
+* The enable PMOS is three times the minimum width, so that at ss_cold the
+* plates keep up with the outputs through the end of the phase. The channel
+* charge it leaves on an output as it opens follows the output's level, so a
+* half-width dummy on each output, switched on the opposite phase, takes it
+* back.
 XCcpp inn   cpp  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92                                          $ Ccm 100 fF, 10 % of a first-loop error per clock
 XCcpn inn   cpn  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCcnp inp   cnp  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCcnn inp   cnn  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XMspp cpp   en   outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, their charge lands on the outputs
-XMqpp cpp   enb  outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMqpp cpp   enb  outp vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1  ps=3.1  $ three times the minimum, for ss_cold (doc/notes.rst section 4.1)
 XMspn cpn   en   outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMqpn cpn   enb  outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMqpn cpn   enb  outn vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1  ps=3.1 
 XMsnp cnp   en   outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMqnp cnp   enb  outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMqnp cnp   enb  outp vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1  ps=3.1 
 XMsnn cnn   en   outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMqnn cnn   enb  outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMqnn cnn   enb  outn vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1  ps=3.1 
 XMrpp cpp   az   vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 25 ns to reset 100 fF
 XMopp cpp   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMrpn cpn   az   vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -40,6 +45,11 @@ XMrnp cnp   az   vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0
 XMonp cnp   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMrnn cnn   az   vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMonn cnn   azb  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+XMdpp outp  en   outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.18 as=0.18 pd=1.86 ps=1.86  $ dummy, half of XMqpp
+XMdnp outp  en   outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.18 as=0.18 pd=1.86 ps=1.86  $ dummy, half of XMqnp
+XMdpn outn  en   outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.18 as=0.18 pd=1.86 ps=1.86  $ dummy, half of XMqpn
+XMdnn outn  en   outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.18 as=0.18 pd=1.86 ps=1.86  $ dummy, half of XMqnn
 
 * wire estimates
 

@@ -30,10 +30,12 @@ set devices {
     m3p    pfet_01v8_lvt      6       0.5     p    4
     menp   pfet_01v8_lvt      2       0.35    p    5
     mmdp   pfet_01v8_lvt      4       0.35    p    6
-    mqpp   pfet_01v8_lvt      0.42    0.35    p    7
+    mqpp   pfet_01v8_lvt      1.26    0.35    p    7
     mopp   pfet_01v8_lvt      0.42    0.35    p    8
-    mqpn   pfet_01v8_lvt      0.42    0.35    p    9
+    mqpn   pfet_01v8_lvt      1.26    0.35    p    9
     mopn   pfet_01v8_lvt      0.42    0.35    p    10
+    mdpp   pfet_01v8_lvt      0.63    0.35    p    11
+    mdpn   pfet_01v8_lvt      0.63    0.35    p    12
     mmn    nfet_01v8          0.42    0.15    n    0
     mazn   nfet_01v8_lvt      1       0.15    n    1
     m1n    nfet_01v8_lvt      0.5     0.2     n    2
@@ -76,8 +78,8 @@ set nets {
     s3_p   {rat.b rab.t mmdn.s mmdp.d}                       mmdp
     s4_p   {rab.b rbb.t mmdn.d}                              -
     s5_p   {rbb.b menn.d}                                    -
-    outp   {m3p.d m3n.d mspp.s mqpp.s}                       -
-    outn   {mspn.s mqpn.s}                                   mopp
+    outp   {m3p.d m3n.d mspp.s mqpp.s mdpp.s mdpp.d}         -
+    outn   {mspn.s mqpn.s mdpn.s mdpn.d}                     mopp
     cpp    {ccpp.b mspp.d mqpp.d mrpp.d mopp.d}              ccpp
     cpn    {ccpn.b mspn.d mqpn.d mrpn.d mopn.d}              mrpn
     vcm    {mrpp.s mopp.s mrpn.s mopn.s}                     ccpp.t
@@ -85,7 +87,7 @@ set nets {
     modeb  {mmp.d mmn.d mmdn.g}                              mqpp
     az     {mazn.g mrpp.g mrpn.g}                            -
     azb    {mazp.g mopp.g mopn.g}                            -
-    en     {menn.g mspp.g mspn.g}                            -
+    en     {menn.g mspp.g mspn.g mdpp.g mdpn.g}              mdpp
     enb    {menp.g mqpp.g mqpn.g}                            -
     vdd    {mmp.s m1p.s m2p.s m3p.s}                         -
     vss    {mmn.s m1n.s m2n.s m3n.s rd.t rd.b}               -

@@ -201,14 +201,15 @@ otherwise.
      - The first two stages are low-threshold devices, which keep 0.46 V of
        overdrive at ss_cold where standard inverters sat in subthreshold. The
        auto-zero switch is a transmission gate that zeroes 1 pF within the
-       phase at ss_cold. The first loop still misses settle_int1 and its tail
-       row at ss_cold (5.08 and 2.95 mV on the extracted cell), because the
-       common-mode plates lag the outputs through their minimum enable
-       switches (design notes, section 4.1), and its small-signal phase
-       margin there is 28 deg in fast mode.
-     - loopgain_int1 at every corner (``make loopgain``); settle_int1,
-       int1_stable_fast and the dc rows at ss_cold (open list for the first
-       two)
+       phase at ss_cold. The common-mode enable PMOS is three times the
+       minimum, with half-width dummies on the outputs that take back its
+       charge, so the plates keep up with the outputs at ss_cold. The first
+       loop meets its tail row there (0.78 mV on the extracted cell) and
+       still misses settle_int1 (1.45 mV): the string's enable switches clip
+       the third stage's drive while it slews, and its small-signal phase
+       margin is 38 deg in fast mode (design notes, section 4.1).
+     - loopgain_int1 at every corner (``make loopgain``); settle_int1 (open
+       list), int1_stable_fast and the dc rows at ss_cold
    * - C2
      - At ff_hot the third stage held its balance more than 10 mV away from
        the stored trip point, ringamp_op printed empty figures, and the first
@@ -219,7 +220,7 @@ otherwise.
        0.5 um low-threshold device that turns off at ff_hot. ringamp_op sweeps
        50 mV and finds its balance at every corner and crossing, and a measure
        that finds nothing fails the run. On the extracted cell the first
-       integrator's common mode at ff_hot is still 78.7 mV in fast mode
+       integrator's common mode at ff_hot is still 66.1 mV in fast mode
        (design notes, section 4.2), half of it from the top-plate switch's
        charge as it opens and half from the summing nodes' offset in
        phase 2.
@@ -231,10 +232,11 @@ otherwise.
      - serious
      - The redesigned chain gives a 48 MHz crossover with 80 deg at tt, and
        the Cs2 top-plate reset switch was made small, whose charge had kicked
-       y1 at the end of the phase. settle_int1 at tt is 0.44 mV on the
-       extracted cell, against 0.4 mV.
-     - settle_int1 (open list, with the attempts in the design notes,
-       section 4.1)
+       y1 at the end of the phase. settle_int1 at tt is 0.31 mV on the
+       extracted cell, against 0.4 mV, most of it the step that the ph2e
+       edge makes.
+     - settle_int1 at tt (met; the row stays open for ss_cold and ff_hot,
+       with the attempts in the design notes, section 4.1)
    * - C4
      - At ss_cold MODE changed the idle current by 4 % (0.175 and 0.169 uA),
        and the dead zone moved with the supply.
@@ -354,8 +356,8 @@ otherwise.
      - moderate
      - Not changed beyond the matched first two stages. The common-mode
        feedback puts 2 Ccm (200 fF) times the error on each summing node per
-       clock; the first integrator settles at 78.7 mV in fast mode and
-       120.3 mV in precise mode at ff_hot on the extracted cell, which is on
+       clock; the first integrator settles at 66.1 mV in fast mode and
+       107.0 mV in precise mode at ff_hot on the extracted cell, which is on
        the open list.
      - int1_cm_fast and int1_cm_precise at ff_hot
    * - B5

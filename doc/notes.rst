@@ -315,29 +315,32 @@ benches/characterise.toml loopgain_int1 loopgain_int2 --corner C --schematic
      - ss_cold
      - ff_hot
    * - first, fast
-     - 62.2 dB, 48.3 MHz, 80 deg
-     - 78.2 dB, 123 MHz, 28 deg
-     - 55.8 dB, 241 MHz, 60 deg
+     - 62.2 dB, 47.5 MHz, 78 deg
+     - 78.2 dB, 106 MHz, 38 deg
+     - 55.8 dB, 234 MHz, 58 deg
    * - first, precise
-     - 62.6 dB, 15.4 MHz, 86 deg
-     - 78.8 dB, 102 MHz, 40 deg
-     - 56.5 dB, 159 MHz, 72 deg
+     - 62.6 dB, 15.2 MHz, 85 deg
+     - 78.8 dB, 83.1 MHz, 52 deg
+     - 56.5 dB, 156 MHz, 70 deg
    * - second, fast
-     - 52.5 dB, 13.9 MHz, 86 deg
-     - 69.2 dB, 41.5 MHz, 51 deg
-     - 45.5 dB, 81.4 MHz, 72 deg
+     - 52.5 dB, 13.8 MHz, 85 deg
+     - 69.2 dB, 33.3 MHz, 60 deg
+     - 45.5 dB, 80.5 MHz, 71 deg
    * - second, precise
      - 53.0 dB, 4.4 MHz, 89 deg
-     - 69.8 dB, 27.6 MHz, 73 deg
-     - 46.2 dB, 48.4 MHz, 81 deg
+     - 69.8 dB, 21.2 MHz, 75 deg
+     - 46.2 dB, 48.0 MHz, 80 deg
 
 The crossover spreads by a factor of 5 from tt to ff_hot, and the phase margin
-of the first loop at ss_cold in fast mode (28 deg) is below what a linear
-design would accept. In transient the ring amplifier does not sit at this
-small-signal point. Once its error is inside the dead zone its third stage
-carries less than the idle current, so the first integrator's tail at ss_cold
-is a one-sided creep (section 4.1), while the second integrator's is ringing
-across the dead zone (section 4.3).
+of the first loop at ss_cold in fast mode (38 deg) is below what a linear
+design would accept. The common-mode enable PMOS of 1.26 um and the dummies on
+the outputs (section 4.1) load the outputs more than the minimum switches did,
+which took that margin from 28 deg at 123 MHz to 38 deg at 106 MHz. In
+transient the ring amplifier does not sit at this small-signal point. Once its
+error is inside the dead zone its third stage carries less than the idle
+current, so the first integrator's tail at ss_cold is a one-sided creep
+(section 4.1), while the second integrator's is ringing across the dead zone
+(section 4.3).
 
 4. Integrator settling
 ======================
@@ -346,25 +349,59 @@ across the dead zone (section 4.3).
 --------------------
 
 The settle_int1 row (0.4 mV from 20 ns to the end of the phase, on the
-extracted ring amplifier) is not met. At tt and ff_hot the first integrator
-comes within 0.44 and 0.49 mV, and most of what is left is the charge that
-the opening top-plate switches (Xtsp and Xtsn, 0.42/10 um) put on the summing
-nodes in the last 0.15 ns of the phase. Their NMOS opens on ph2e ahead of
-their PMOS on ph2eb, so the two kicks land apart, and their differential part
-sets the tail.
+extracted ring amplifier) is met at tt and missed at ss_cold and ff_hot. The
+integrating phase, from the rise to the fall of ph2e, lasts 23.0 ns at
+ss_cold, 23.7 ns at tt and 24.0 ns at ff_hot, so the row reads the last 3 to
+4 ns of it.
 
-At ss_cold the approach is one-sided, with no ringing. In the last 8 ns each
-half stays on one side of its dead zone, one third-stage device weakly on and
-the other off. The common-mode plates lag their outputs by 4 to 29 mV at the
-end of the phase, because their minimum enable switches are about 30 kOhm at
-ss_cold. That resistance depends on the output level, so the lags of the P
-and N plates do not cancel, and they feed a differential creep into the
-summing nodes (scratch copies of the generated decks with more nodes saved).
+Scratch copies of the generated settle_int1 deck with more nodes saved show
+three mechanisms.
+
+- Slew and ringing at ss_cold. On the committed cell the rising step is
+  still 250 mV from its end value at 8 ns into the phase and 126 mV at 10 ns,
+  overshoots by 29 mV at 12 ns, swings back to 30 mV short at 14 ns, and is
+  1.4 mV away at 20 ns (``signoff run signoff/tahra.toml``, settle_int1 at
+  ss_cold in fast mode). The string's enable switches clip the third stage's
+  gate drive: while a half pulls up, bn sits near ground and bp can fall only
+  as far as the enable PMOS at the string's top still conducts, 0.62 to
+  0.76 V, so the third-stage PMOS gets 0.86 to 1.0 V of gate drive against its
+  0.57 V threshold. While a half pulls down, the enable NMOS holds bn at 0.84
+  to 0.95 V, only 0.12 to 0.23 V above the third-stage NMOS's 0.72 V threshold
+  (the cell with minimum common-mode switches, extracted).
+- Common-mode plates at ss_cold. Through minimum enable switches the plates
+  lagged the outputs by 4 to 29 mV at the end of the phase, and the lag fed a
+  creep into the summing nodes that the two halves, at different output
+  levels, turned into a differential one. The committed cell's wider enable
+  removes most of it.
+- The ph2e edge. At tt and ff_hot the committed cell's differential output
+  is within 0.25 mV of its end value from 16 ns on, and the largest
+  deviation lies in the last nanosecond, where the edge makes a step. In a
+  copy of attempt 13 (below) on the schematic at ff_hot, both summing nodes
+  and both outputs jump by about 50 mV together as ph2e falls, and the Cs1
+  top plates by 72 and 83 mV. The bottom plates, held through a PMOS to vrefp
+  on one side and an NMOS to vrefn on the other, follow by 55 and 66 mV, so
+  the two sides' shares of the edge's charge differ, and the differential
+  step (0.27 mV there) changes sign with the DAC state.
+
+The cell's wiring capacitance alone takes the figure from the schematic's to
+the extracted one. The extracted netlist with every parasitic capacitor of the
+cell deleted reads the schematic's figures within 0.003 mV (tt 0.409, ss_cold
+2.037, ff_hot 0.409 mV, and 13.19 mV of common mode at ff_hot, against 0.439,
+5.08, 0.495 and 78.7 mV with them). Keeping one group of them at a time, at
+ff_hot (error, common mode) and ss_cold (error): the summing nodes' give 0.33
+mV, 8.1 mV and 2.07 mV; the offset-capacitor gates' 0.37, 25.0 and 1.86; the
+common- mode plates' 0.26, 9.7 and 2.57; the outputs' 0.77, 9.0 and 2.27; the
+first- stage outputs, string nodes and bp and bn together 0.38, 44.4 and 2.89;
+and the clock, mode and supply nets' 0.60, 43.8 and 2.60. No single group
+makes the figure, so the cell's figures depend on its whole loading, and the
+schematic has to leave room for it.
 
 The settle benches run at reltol 1e-4 with a step of tclk/250. The next table
-records the attempts, each a settle_int1 run in fast mode. Attempts 6 to 10
+records the attempts, each a settle_int1 run in fast mode. Attempts 6 to 9
 ran with ``signoff sim signoff/tahra.toml settle_int1 --corner C --at mode=0``
-on the extracted cell, in scratch copies.
+on the extracted cell, and attempts 10 to 14 with ``--schematic`` (S) or on
+the extracted cell (E), all in scratch copies. The schematic of the design
+committed before attempt 10 read tt 0.412, ss_cold 2.035 and ff_hot 0.408 mV.
 
 .. list-table::
    :header-rows: 1
@@ -413,23 +450,71 @@ on the extracted cell, in scratch copies.
      - tt 0.39, 0.29, 0.29; ss_cold 6.45, 3.35, 1.90; ff_hot 0.36, 0.33,
        0.33
      - tt 0.67, 0.52, 0.44; ss_cold 4.17, 1.61, 0.84
+   * - 10
+     - as 8, with the common-mode enables on the early phases (ph2e for the
+       first integrator, ph1e for the second), a new pair of cell ports (S)
+     - tt 16.2, ss_cold 12.4, ff_hot 15.1
+     - tt 16.1, ss_cold 11.9, ff_hot 15.1
+   * - 11
+     - string enables as transmission gates, so that bp can fall to ground
+       and bn rise to VDD (S); and the same with attempt 8
+     - tt 0.356, ss_cold 116, ff_hot 0.405; with 8: 0.238, 69.8, 0.368
+     - ss_cold 123; with 8: 98.7
+   * - 12
+     - as 8, with a half-width dummy PMOS on the enable's plate side (S), or
+       on its output side (S; committed)
+     - plate side: tt 0.199, ss_cold 1.316, ff_hot 0.365; output side:
+       0.245, 1.289, 0.359
+     - plate side: 0.247, 0.945, 0.365; output side: 0.293, 0.946, 0.359
+   * - 13
+     - 12, with a low-threshold third-stage NMOS (S, then E)
+     - S: tt 0.283, ss_cold 0.538, ff_hot 0.361; E: 0.322, 5.18, 0.430
+     - S: 0.330, 0.538, 0.361
+   * - 14
+     - 13, with Xtsp and Xtsn of 0.42/4, 0.42/6, 6/6, 3/6 and 4/8 um; with a
+       5 um dummy PMOS on ph2e at each summing node or top plate; with the
+       Cs1 reference switches two and three times wider (all S)
+     - tt 0.28 to 0.95, ss_cold 0.38 to 5.5, ff_hot 0.27 to 0.74; none
+       below 0.4 mV at all three corners
+     - 
    * - committed
-     - section 3.3, drawn cell extracted
-     - tt 0.44, ss_cold 5.08, ff_hot 0.49
-     - tt 0.40, ss_cold 2.95, ff_hot 0.61
+     - 12 with the dummy on the output side, drawn cell extracted
+     - tt 0.310, ss_cold 1.449, ff_hot 0.425
+     - see section 7
 
 Attempt 8 met the first integrator's tail at every corner and settle_int1 at
-tt, and raised the second integrator's tail at tt from 0.06 to 0.57 mV. It
-was committed and taken out again after a whole ``signoff run
-signoff/tahra.toml``: the wider PMOS opens at the end of every integrating
-phase and leaves a charge that follows the output, which acts as a gain error.
-The readings at ±0.75 FS moved from 0.10 to 0.20 %FS at tt, and dc_neg_fast
-at ss_cold from 0.089 to 0.332 %FS, over its 0.3 %FS limit. A smaller
-top-plate PMOS lowers the kick at tt and ff_hot but leaves the charge transfer
-short of its end at ss_cold (attempt 9), so no single width meets all three
-corners. The row stays on the open list with the committed figures. The
-enable switch's charge would have to be cancelled, for example by a
-half-width dummy on the opposite phase, before its PMOS can be widened.
+tt, but it was taken out of the design after a whole ``signoff run
+signoff/tahra.toml``: the readings at ±0.75 FS moved from 0.10 to 0.20 %FS at
+tt, and dc_neg_fast at ss_cold from 0.089 to 0.332 %FS, over its 0.3 %FS
+limit. Attempt 12 finds the cause. The wider PMOS opens at the end of every
+integrating phase and leaves on each output a channel charge that follows the
+output's level. On the schematic, function_fullscale at tt (``signoff sim
+signoff/tahra.toml fullscale --corner tt --at mode=0 --schematic --samples
+0``) reads 0.141 %FS with minimum switches, 0.238 %FS with the 1.26 um PMOS
+alone, 0.193 %FS with a half-width dummy on each plate, and 0.104 %FS with a
+half-width dummy on each output, switched on en so that it turns on as the
+enable turns off. The committed cell carries the output-side dummies.
+
+Attempt 11 shows that the clipped gate drive is what keeps the first loop
+stable at ss_cold: with the full drive, the loop rings from rail to rail. At
+ss_cold the loop-gain bench gives 38 deg of phase margin at 106 MHz in fast
+mode (section 3.6), and more slew current with the same loop only moves the
+ringing. Attempt 13 raised the third stage's pull-down strength. It met the
+row on the schematic at tt and ff_hot and halved it at ss_cold, but the phase
+margin at ss_cold fell to 13 deg (``signoff sim benches/characterise.toml
+loopgain_int1 --corner ss_cold --schematic``), and on the extracted cell the
+first integrator read 5.18 mV at ss_cold while the second integrator's
+common mode reached 47 mV at tt and 71 mV at ss_cold. Attempt 14 shows no
+switch size or dummy that removes the ph2e step at all three corners: every
+change to the top-plate switch moves the step at one corner up by more than
+it lowers it at another.
+
+The row stays on the open list. What is left at ss_cold is slew and phase
+margin together, which needs a third stage with more drive and a loop with
+more margin at once; the bias analysis of section 3 points to a string
+regulated against a replica third stage for that. What is left at tt and
+ff_hot is the ph2e step, which needs the two Cs1 bottom plates to present the
+same impedance at the edge whatever the DAC state.
 
 4.2 First integrator's common mode at ff_hot
 --------------------------------------------
@@ -456,7 +541,7 @@ cell (error, tail and common mode in mV), from scratch copies.
      - ff_hot fast
      - ff_hot precise
      - tt fast
-   * - committed (Xtsp 0.42/10 um)
+   * - minimum common-mode switches (Xtsp 0.42/10 um)
      - 0.50, 0.61, 78.7
      - 0.58, 0.62, 120.3
      - 0.44, 0.40, 34.8
@@ -483,8 +568,19 @@ cell (error, tail and common mode in mV), from scratch copies.
 
 A balanced switch removes the edge's common mode, but every balanced size
 tried raised settle_int1 at tt above 0.4 mV, and the 200 fF Ccm broke the
-layout's metal3 spacing in the capacitor row. The rows stay open until both the switch's charge and the phase-2
-offset of the summing nodes are reduced.
+layout's metal3 spacing in the capacitor row. The rows stay open until both
+the switch's charge and the phase-2 offset of the summing nodes are reduced.
+
+The committed cell, with the wider common-mode enable and its dummies of
+section 4.1, reads 66.1 mV in fast mode and 107.0 mV in precise mode at
+ff_hot (section 7). The cell's wiring alone accounts for most of it: the
+extracted netlist of the cell with minimum switches read 13.2 mV at ff_hot
+without its parasitic capacitors and 78.7 mV with them, and no single group of
+them makes the difference (section 4.1). The common-mode feedback's 9 % per
+clock turns a few millivolts of common-mode charge per clock into tens of
+millivolts of standing error, so a stronger feedback, which needs larger
+common-mode capacitors and room for them in the cell's capacitor row, is the
+next step.
 
 4.3 Second integrator at ss_cold
 --------------------------------
@@ -492,10 +588,11 @@ offset of the summing nodes are reduced.
 The second integrator's tail at ss_cold is large-signal ringing across the dead
 zone. Its third stage swings between sourcing and sinking about every 15 ns,
 and what is left in the last 2 ns depends on how many swings fit into the
-phase. The small-signal bench gives 51 deg at 41.5 MHz there (section 3.6), so the
-swing comes from the dead zone itself, where the loop has no gain until the
-error leaves it, and not from the linear margin. At tt it swings with a period
-of 6 to 7 ns, so its tail moves between 0.06 and 1 mV with small changes.
+phase. The small-signal bench gives 60 deg at 33.3 MHz there (section 3.6), so
+the swing comes from the dead zone itself, where the loop has no gain until
+the error leaves it, and not from the linear margin. At tt it swings with a
+period of 6 to 7 ns, so its tail moves between 0.06 and 1 mV with small
+changes.
 
 The attempts ran in scratch copies with ``signoff sim signoff/tahra.toml
 settle_int2 --corner C --at mode=0`` on the extracted cell. CL2 of 2 pF gave
@@ -503,9 +600,13 @@ settle_int2 --corner C --at mode=0`` on the extracted cell. CL2 of 2 pF gave
 of 11 um gave 1.78 mV and a second stage 1.5 times wider 1.99 mV, and CL2 of
 3 pF with the first integrator's switches twice as wide gave 4.15 mV. The
 wider common-mode switches of attempt 8 in section 4.1 gave 1.46 mV, and with
-them CL2 of 1.0 and 1.5 pF gave 5.24 and 3.97 mV. One cell serves both
-integrators, so a change aimed at the second loop reaches the first. The row
-stays on the open list with 3.83 mV at ss_cold.
+them CL2 of 1.0 and 1.5 pF gave 5.24 and 3.97 mV. With the committed cell
+(attempt 12 of section 4.1) the tail reads 0.70 mV at tt, 1.58 mV at ss_cold
+and 0.20 mV at ff_hot, and CL2 of 1.0, 1.5 and 1.8 pF gives 6.84, 0.48 and
+0.20 mV at tt, 4.67, 3.84 and 4.06 mV at ss_cold, and 0.15, 0.04 and
+0.15 mV at ff_hot. No load tried brings ss_cold within 1 mV. One cell serves
+both integrators, so a change aimed at the second loop reaches the first. The
+row stays on the open list with the committed figure of section 7.
 
 5. Noise estimate
 =================
@@ -570,8 +671,10 @@ Coff kT/C (88.9 and 94.9 dB) and second-integrator (93 and 99 dB) lines.
 
 In fast mode the estimate falls below 68.5 dB at ss_cold and ff_hot, and at
 ff_hot below the specification's 68 dB. Both follow the loop's small-signal
-behaviour: at ss_cold the 28 deg of phase margin peaks the closed-loop noise,
-and at ff_hot the 241 MHz crossover widens its bandwidth. A fast string of
+behaviour: at ss_cold the low phase margin peaks the closed-loop noise, and
+at ff_hot the crossover above 230 MHz widens its bandwidth. The bench holds
+the common-mode capacitors as one capacitor to VCM without their switches, so
+the wider common-mode enable of section 4.1 does not enter it. A fast string of
 18 um raised the estimate at ss_cold and ff_hot and lowered it at tt by
 2.5 dB, but slowed settle_int1 at tt to 0.98 mV (own scratch copies, before
 the switches were sized for ss_cold), so it was not taken. The noise stays on
@@ -647,7 +750,8 @@ a ``make crossings`` on the same machine, took 11,675 s of CPU time at trtol 7
 ==========
 
 The next table gives every transistor row at the three corners, from one
-``signoff run signoff/tahra.toml`` of the committed design, with the ring
+``signoff run signoff/tahra.toml`` of the committed design (3,416 s of wall
+time on the shared 8-core machine, beside the crossings), with the ring
 amplifier extracted from its layout and the other blocks as schematics. Rows
 with mismatch give the worst of their fixed-seed samples at tt. Figures in
 bold miss their limit.
@@ -662,89 +766,98 @@ bold miss their limit.
      - ff_hot
    * - dc_pos_fast, dc_neg_fast
      - 0.3 %FS
-     - 0.029, 0.038
-     - 0.029, 0.072
-     - 0.006, 0.039
+     - 0.009, 0.029
+     - 0.027, 0.067
+     - 0.047, 0.051
    * - dc_pos_precise, dc_neg_precise
      - 0.3 %FS
-     - 0.026, 0.037
-     - 0.069, 0.120
-     - 0.010, 0.040
+     - 0.032, 0.010
+     - 0.017, 0.083
+     - 0.040, 0.076
    * - dc rows, four mismatch samples, fast and precise
      - 0.3 %FS
-     - 0.060, 0.060
+     - 0.041, 0.065
      -
      -
    * - ripple_pos, ripple_neg
      - 0.25 %FS
-     - 0.013, 0.020
-     - 0.090, 0.082
-     - 0.020, 0.033
+     - 0.021, 0.011
+     - 0.189, 0.199
+     - 0.002, 0.011
    * - ripple rows, later edges and two mismatch samples
      - 0.25 %FS
-     - 0.074
+     - 0.018
      -
      -
    * - function_fullscale
      - 0.5 %FS
-     - 0.108
-     - 0.037
-     - 0.024
+     - 0.035
+     - 0.117
+     - 0.036
    * - function_typical
      - 0.5 %FS
-     - 0.062
+     - 0.037
      -
      -
    * - settle_int1
      - 0.4 mV
-     - **0.439**
-     - **5.08**
-     - **0.495**
+     - 0.310
+     - **1.449**
+     - **0.425**
    * - int1_stable_fast, int1_stable_precise
      - 1 mV
-     - 0.401, 0.401
-     - **2.954**, 0.436
-     - 0.605, 0.617
+     - 0.391, 0.392
+     - 0.783, 0.334
+     - 0.545, 0.551
    * - int2_stable_fast, int2_stable_precise
      - 1 mV
-     - 0.056, 0.036
-     - **3.832**, 0.367
-     - 0.140, 0.031
+     - 0.697, 0.083
+     - **1.576**, 0.371
+     - 0.197, 0.041
    * - int1_cm_fast, int1_cm_precise
      - 50 mV
-     - 34.8, 40.7
-     - 15.5, 11.8
-     - **78.7**, **120.3**
+     - 26.3, 32.0
+     - 4.2, 6.5
+     - **66.1**, **107.0**
    * - int2_cm_fast, int2_cm_precise
      - 50 mV
-     - 18.5, 21.5
-     - 15.9, 2.2
-     - 32.0, 39.8
+     - 13.5, 16.5
+     - 16.2, 4.8
+     - 25.8, 33.9
    * - startup_fast, startup_precise
      - 64 clocks
-     - 38, 11
+     - 39, 11
      - 40, 12
      - 39, **never**
    * - power_fast, power_precise
      - 1.5, 0.5 mW
-     - 0.456, 0.385
+     - 0.458, 0.386
      -
      -
 
-The misses have two causes. At ss_cold in fast mode the first integrator is
-still creeping at the end of its phase behind its common-mode plates, and the
-second rings across its dead zone (sections 4.1 and 4.3). At ff_hot the first
-integrator's common mode is made by the top-plate switch's charge and the
-summing nodes' offset in phase 2 (section 4.2), and the precise-mode start-up
-waits on it.
+The misses have three causes. At ss_cold in fast mode the first integrator
+is still slewing and ringing late in its phase, and the second rings across
+its dead zone (sections 4.1 and 4.3). At tt and ff_hot what is left of the
+first integrator's error is the step that the ph2e edge makes (section 4.1).
+At ff_hot the first integrator's common mode is made by the top-plate switch's
+charge and the summing nodes' offset in phase 2 (section 4.2), and the
+precise-mode start-up waits on it.
 
 The readings at ss_cold in fast mode rest on an integrator that is still
-moving at the end of its phase, and they scatter with any change that moves
-the bitstream. ripple_pos at ss_cold read 0.292 %FS, over its limit, with
-trtol 7 and 0.090 %FS with trtol 10, and dc_neg_fast there 0.089 and
-0.072 %FS. The zero-input reading over the four mismatch samples spans -0.41
-to 0.64 %FS (mean and three sigma) in fast mode and -0.36 to 0.58 %FS in
-precise mode, a figure the specification only reports.
+moving late in its phase, and they scatter with any change that moves the
+bitstream. ripple_pos at ss_cold read 0.292 %FS, over its limit, with trtol 7
+and 0.090 %FS with trtol 10 on the cell with minimum common-mode switches,
+and reads 0.189 %FS on the committed cell; ripple_neg there moved from 0.082 to
+0.199 %FS. Both meet their 0.25 %FS limit with little margin.
+
+The zero-input reading over the four mismatch samples spans -1.02 to
+1.50 %FS (mean and three sigma) in fast mode and -0.99 to 1.42 %FS in precise
+mode, a figure the specification only reports. With minimum common-mode
+switches it spanned -0.41 to 0.64 and -0.36 to 0.58 %FS. No run has isolated
+the cause of the wider spread. A likely one is the mismatch between each
+enable PMOS and its dummy, separate devices whose channel charges no longer
+cancel, which grows with their size. The dc rows, which take the reading
+against the input, stay within 0.065 %FS over the same samples.
 
 8. Crossings
 ============
@@ -946,8 +1059,9 @@ record.
 
 The ring amplifier is drawn by layout/ringamp.tcl in Magic from the kit's
 device generators. The two halves mirror about one axis, with the mode
-inverter on the axis, both offset capacitors, the four common-mode capacitors
-and the sixteen common-mode switches mirrored too. The two dead-zone strings
+inverter on the axis, both offset capacitors, the four common-mode capacitors,
+the sixteen common-mode switch devices and the four dummies on the outputs
+mirrored too. The two dead-zone strings
 alternate bar by bar in one row, with a 4 um dummy bar tied to vss at each
 end. The transistors are not interleaved across the axis: split devices drawn
 common-centroid carried d1, bp and bn across the axis, and settle_int1 rose
@@ -970,18 +1084,20 @@ each auto-zeroed, gain little from interleaving. The failures met were these.
   string node; the schematic stays stable with 3 fF more at each and cycles
   with 5 fF more. CL2 was raised from 0.6 to 1.2 pF, which gives a tail of
   0.06 mV at tt on the extracted cell.
-- First integrator's common mode at ff_hot: it reads 78.7 mV on the extracted
-  cell, against 13.3 mV on the schematic. The plates' imbalance
-  is not the cause (83 mV with all wiring at the plates removed). Without the
-  wiring at d1 it is 48 mV, so it grows with the loading of the internal
-  nodes. Section 4.2 gives its mechanism, and it stays on the open list.
+- First integrator's common mode at ff_hot: with minimum common-mode switches
+  it read 78.7 mV on the extracted cell, against 13.3 mV on the schematic, and
+  the committed cell reads 66.1 mV. The plates' imbalance is not the cause
+  (83 mV with all wiring at the plates removed). Without the wiring at d1 it
+  is 48 mV, so it grows with the loading of the internal nodes. Sections 4.1
+  and 4.2 give its mechanism, and it stays on the open list.
 - Rule faults met while drawing: a well notch beside the auto-zero switch, a
   metal1 notch at the resistor heads, a via stack alone under metal3's minimum
   area, link vias against metal3 risers of the capacitors (met3.2), and MIM
   spacing to unrelated metal3 (capm.11). Each was mended in the script.
 
-The drawn cell measures 4,160 um^2 (ringamp.area_um2) with 450 fF of wiring
-(ringamp.wiring_fF), from ``signoff run signoff/ringamp.toml``. The picture
+The drawn cell holds 60 devices and measures 4,223 um^2 (ringamp.area_um2)
+with 479 fF of wiring (ringamp.wiring_fF), from ``signoff run
+signoff/ringamp.toml``. The picture
 doc/ringamp_layout.png is made by ``make layout-picture``.
 
 12. Planted faults

@@ -35,25 +35,25 @@ doc/notes.rst.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DC error at +0.25 FS (E) | 0.3 %FS | 0.029 / 0.026 | 0.029 / 0.069 | 0.006 / 0.010 |
-| DC error at -0.5 FS (E) | 0.3 %FS | 0.038 / 0.037 | 0.072 / 0.120 | 0.039 / 0.040 |
-| DC errors, four mismatch samples, worst (E) | 0.3 %FS | 0.060 / 0.060 | | |
-| Reading shift under ripple, +0.25 FS (E) | 0.25 %FS | 0.013 | 0.090 | 0.020 |
-| Reading shift under ripple, -0.5 FS (E) | 0.25 %FS | 0.020 | 0.082 | 0.033 |
-| Ripple shift, later edges and mismatch, worst (E) | 0.25 %FS | 0.074 | | |
-| Readings at ±0.75 FS, no offset removed (E) | 0.5 %FS | 0.108 | 0.037 | 0.024 |
-| Sine words against the input (E) | 0.5 %FS | 0.062 | | |
-| First integrator settling error (E) | 0.4 mV | **0.44** | **5.08** | **0.49** |
-| First integrator tail, peak-to-peak (E) | 1 mV | 0.40 / 0.40 | **2.95** / 0.44 | 0.61 / 0.62 |
-| First integrator common mode (E) | 50 mV | 34.8 / 40.7 | 15.5 / 11.8 | **78.7** / **120.3** |
-| Second integrator tail, peak-to-peak (E) | 1 mV | 0.056 / 0.036 | **3.83** / 0.37 | 0.14 / 0.031 |
-| Second integrator common mode (E) | 50 mV | 18.5 / 21.5 | 15.9 / 2.2 | 32.0 / 39.8 |
-| Start-up (E) | 64 clocks | 38 / 11 | 40 / 12 | 39 / **never** |
-| Power (E) | 1.5 / 0.5 mW | 0.46 / 0.38 | | |
+| DC error at +0.25 FS (E) | 0.3 %FS | 0.009 / 0.032 | 0.027 / 0.017 | 0.047 / 0.040 |
+| DC error at -0.5 FS (E) | 0.3 %FS | 0.029 / 0.010 | 0.067 / 0.083 | 0.051 / 0.076 |
+| DC errors, four mismatch samples, worst (E) | 0.3 %FS | 0.041 / 0.065 | | |
+| Reading shift under ripple, +0.25 FS (E) | 0.25 %FS | 0.021 | 0.189 | 0.002 |
+| Reading shift under ripple, -0.5 FS (E) | 0.25 %FS | 0.011 | 0.199 | 0.011 |
+| Ripple shift, later edges and mismatch, worst (E) | 0.25 %FS | 0.018 | | |
+| Readings at ±0.75 FS, no offset removed (E) | 0.5 %FS | 0.035 | 0.117 | 0.036 |
+| Sine words against the input (E) | 0.5 %FS | 0.037 | | |
+| First integrator settling error (E) | 0.4 mV | 0.31 | **1.45** | **0.43** |
+| First integrator tail, peak-to-peak (E) | 1 mV | 0.39 / 0.39 | 0.78 / 0.33 | 0.54 / 0.55 |
+| First integrator common mode (E) | 50 mV | 26.3 / 32.0 | 4.2 / 6.5 | **66.1** / **107.0** |
+| Second integrator tail, peak-to-peak (E) | 1 mV | 0.70 / 0.083 | **1.58** / 0.37 | 0.20 / 0.041 |
+| Second integrator common mode (E) | 50 mV | 13.5 / 16.5 | 16.2 / 4.8 | 25.8 / 33.9 |
+| Start-up (E) | 64 clocks | 39 / 11 | 40 / 12 | 39 / **never** |
+| Power (E) | 1.5 / 0.5 mW | 0.46 / 0.39 | | |
 | Third-stage idle current (S) | | 0.131 / 0.038 uA | 0.055 / 0.029 uA | 1.92 / 0.95 uA |
-| First loop, crossover and phase margin (S) | | 48.3 MHz, 80 deg | 123 MHz, 28 deg | 241 MHz, 60 deg |
-| Second loop, crossover and phase margin (S) | | 13.9 MHz, 86 deg | 41.5 MHz, 51 deg | 81.4 MHz, 72 deg |
-| Ring amplifier area (layout) | | 4,160 um² | | |
+| First loop, crossover and phase margin (S) | | 47.5 MHz, 78 deg | 106 MHz, 38 deg | 234 MHz, 58 deg |
+| Second loop, crossover and phase margin (S) | | 13.8 MHz, 85 deg | 33.3 MHz, 60 deg | 80.5 MHz, 71 deg |
+| Ring amplifier area (layout) | | 4,223 um² | | |
 
 The loop rows are in fast mode (design notes, section 3.6). The area comes
 from `signoff run signoff/ringamp.toml`. The loop model, the agreement runs

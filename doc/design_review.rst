@@ -307,8 +307,9 @@ otherwise.
        first moved the dc readings at tt by 0.009 %FS or less against 1e-3
        (2e-3 moved them by 0.034 %FS and was not taken), and the second saved
        a quarter of a precise-mode dc run for a shift of 0.021 %FS. A whole
-       ``.ci/run`` took 2.52 core-hours of CPU time and 1,403 s of wall time
-       on eight cores (design notes, section 6).
+       ``.ci/run`` of the committed design took 3.23 core-hours of CPU time
+       and 1,930 s of wall time on eight cores, about 97 minutes of CPU on
+       two (design notes, section 6).
      - the recorded CPU time of a whole ``.ci/run``
    * - B1
      - At -40 C with a 1.98 V supply the second stage runs in triode with

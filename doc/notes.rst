@@ -737,14 +737,24 @@ and the readings did not move between the two tolerances.
 
 The whole CI run (``.ci/run`` in a fresh clone with an empty HOME, tests,
 layout and ``signoff run`` on both configurations, with every bench at its
-corners and samples and every fault) took 1,403 s of wall time and 9,074 s,
-2.52 core-hours, of CPU time (user plus system) on this machine's eight
-cores, and ended with SIGNOFF OPEN on both configurations. By the run folders'
-times, the dc bench takes 52 % of the simulation time, ripple 25 %, and
-fullscale and startup 6 % each. On two cores the same work would take about
-80 minutes. Two whole ``signoff run signoff/tahra.toml`` runs, each beside
-a ``make crossings`` on the same machine, took 11,675 s of CPU time at trtol 7
-(on a design since reverted, section 4.1) and 9,804 s at trtol 10.
+corners and samples and every fault) of the committed design took 1,930 s of
+wall time and 11,625 s, 3.23 core-hours, of CPU time (user plus system) on
+this machine's eight cores, partly beside a ``make crossings``, and ended
+with SIGNOFF OPEN on both configurations. Its values.csv matches, figure for
+figure, a separate ``signoff run signoff/tahra.toml`` of the same commit. The
+cell with minimum common-mode switches took 1,403 s and 9,074 s (2.52
+core-hours); no run has split the 28 % rise between the wider switches'
+longer transients and the sharing of the machine. By the run folders' times
+of the earlier cell, the dc bench takes 52 % of the simulation time, ripple
+25 %, and fullscale and startup 6 % each. On two cores the committed design's
+CPU time would take about 97 minutes, inside the 120 minutes but with less
+room for the loop model and the decimator's flow than before. Two whole
+``signoff run signoff/tahra.toml`` runs of earlier designs, each beside a
+``make crossings``, took 11,675 s of CPU time at trtol 7 (on a design since
+reverted, section 4.1) and 9,804 s at trtol 10; the committed design's run
+of section 7, beside the crossings and up to twelve scratch simulations,
+took 19,953 s, which suggests that CPU time on this machine grows with its
+load.
 
 7. Corners
 ==========
@@ -890,25 +900,25 @@ specification.
      - 4.4 mV
      - 3.8 mV
    * - First loop: DC gain, crossover, phase margin
-     - 70.9 dB, 1.24 MHz, 87 deg
-     - 56.0 dB, 249 MHz, 58 deg
-     - 62.1 dB, 26.5 MHz, 85 deg
-     - 62.4 dB, 93.3 MHz, 70 deg
+     - 70.9 dB, 1.23 MHz, 87 deg
+     - 56.0 dB, 230 MHz, 56 deg
+     - 62.1 dB, 26.2 MHz, 84 deg
+     - 62.4 dB, 90.7 MHz, 68 deg
    * - Second loop: DC gain, crossover, phase margin
      - 61.9 dB, 0.35 MHz, 90 deg
-     - 45.7 dB, 83.0 MHz, 68 deg
-     - 53.0 dB, 7.6 MHz, 88 deg
-     - 52.1 dB, 28.2 MHz, 81 deg
-   * - settle_int1 error and tail (limit 0.4 mV)
-     - **0.62**, 0.37 mV
-     - **0.56**, 0.56 mV
-     - **1.22**, 0.82 mV
-     - 0.39, 0.37 mV
+     - 45.7 dB, 80.1 MHz, 66 deg
+     - 53.0 dB, 7.5 MHz, 88 deg
+     - 52.1 dB, 27.9 MHz, 80 deg
+   * - settle_int1 error and tail (limits 0.4 and 1 mV)
+     - **1.17**, **1.03** mV
+     - 0.34, 0.48 mV
+     - **0.66**, 0.39 mV
+     - 0.30, 0.39 mV
    * - First integrator common mode, fast and precise
-     - 12.6, 12.3 mV
-     - 34.5, **53.3** mV
-     - 36.5, 41.9 mV
-     - 32.0, 37.9 mV
+     - 7.3, 6.7 mV
+     - 26.5, 44.5 mV
+     - 29.1, 34.3 mV
+     - 23.2, 28.0 mV
    * - Comparator decision at 1 mV
      - 0.35 ns
      - 0.29 ns
@@ -930,16 +940,23 @@ every crossing, and no 30 uV decision ends after ph2 rises. The ring amplifier
 is the block that moves. At ss198 the whole supply less the thresholds is
 large while the transistors are slow and cold, so the string's drop leaves
 the third stage idling at 1.3 nA in fast mode and the loop crosses over at
-1.24 MHz. The integrator then settles by slewing and by the second stage's
-own gain, and settle_int1 still reaches 0.62 mV, but a loop this slow does not
-recover from a disturbance within a clock. At ff162 the first integrator
-misses as it does at ff_hot. With the passives high, the string's drop grows
-by 10 % and the idle current falls to 0.081 uA, and settle_int1 at 1.22 mV
-misses as it does at tt. The three crossings are kept on the open list as
-crossing_cold_high_supply, crossing_hot_low_supply and
+1.23 MHz. The integrator then settles by slewing and by the second stage's
+own gain: settle_int1 reads 1.17 mV and the first integrator's tail 1.03 mV,
+against 0.62 and 0.37 mV with minimum common-mode switches, so the wider
+enable that serves ss_cold at 1.62 V costs this crossing. A loop this slow
+does not recover from a disturbance within a clock. At ff162 every figure is
+now met, with the precise-mode common mode at 44.5 mV (53.3 mV with minimum
+switches). With the passives high, the string's drop grows by 10 % and the
+idle current falls to 0.081 uA, and settle_int1 at 0.66 mV misses as the
+first integrator's approach slows (1.22 mV with minimum switches). The two
+missed crossings are kept on the open list as crossing_cold_high_supply and
 crossing_passives_high. The tt_rc_high and tt_rc_low corners are added in
 benches/characterise.toml, since the locked corners hold transistors and
 passives together.
+
+The table comes from one ``make crossings`` of the committed design, which
+took 4,222 s of wall time and 5,421 s of CPU time beside other runs on the
+same machine, and exited non-zero for the two missed crossings.
 
 9. Switches and clock generator
 ===============================
@@ -1123,11 +1140,11 @@ ff_hot.
      - the second integrator's summing nodes held at ground instead of VCM
        while its amplifier auto-zeroes
      - int2_cm_fast
-     - 181 to 266 mV over the three corners, against 16 to 32 mV
+     - 188 to 267 mV over the three corners, against 13 to 26 mV
    * - integrator1_feedback_cap_tenth
      - Ci1 drawn 9.95 um square instead of 31.47 um
      - int1_stable_precise
-     - 4.37 to 5.95 mV over the three corners, against 0.40 to 0.62 mV
+     - 4.71 to 7.80 mV over the three corners, against 0.33 to 0.55 mV
    * - ringamp_cap_top_via_missing
      - the via3 under each MIM top-plate stub left out of the layout script
      - lvs (signoff/ringamp.toml)

@@ -399,7 +399,7 @@ schematic has to leave room for it.
 The settle benches run at reltol 1e-4 with a step of tclk/250. The next table
 records the attempts, each a settle_int1 run in fast mode. Attempts 6 to 9
 ran with ``signoff sim signoff/tahra.toml settle_int1 --corner C --at mode=0``
-on the extracted cell, and attempts 10 to 14 with ``--schematic`` (S) or on
+on the extracted cell, and attempts 10 to 15 with ``--schematic`` (S) or on
 the extracted cell (E), all in scratch copies. The schematic of the design
 committed before attempt 10 read tt 0.412, ss_cold 2.035 and ff_hot 0.408 mV.
 
@@ -477,6 +477,12 @@ committed before attempt 10 read tt 0.412, ss_cold 2.035 and ff_hot 0.408 mV.
      - tt 0.28 to 0.95, ss_cold 0.38 to 5.5, ff_hot 0.27 to 0.74; none
        below 0.4 mV at all three corners
      - 
+   * - 15
+     - 12 on the drawn cell, with the Cs1 reference switches (PMOS and NMOS)
+       of 8/4, 12/6 and 4/6 um against the committed 4/2 um (E)
+     - tt 0.321, 0.328, 0.350; ss_cold 1.95, 2.52, 2.49; ff_hot 0.504,
+       0.533, 0.612
+     - tt 0.421, 0.430, 0.568; ss_cold 1.14, 1.60, 1.38
    * - committed
      - 12 with the dummy on the output side, drawn cell extracted
      - tt 0.310, ss_cold 1.449, ff_hot 0.425
@@ -503,18 +509,21 @@ ringing. Attempt 13 raised the third stage's pull-down strength. It met the
 row on the schematic at tt and ff_hot and halved it at ss_cold, but the phase
 margin at ss_cold fell to 13 deg (``signoff sim benches/characterise.toml
 loopgain_int1 --corner ss_cold --schematic``), and on the extracted cell the
-first integrator read 5.18 mV at ss_cold while the second integrator's
-common mode reached 47 mV at tt and 71 mV at ss_cold. Attempt 14 shows no
-switch size or dummy that removes the ph2e step at all three corners: every
-change to the top-plate switch moves the step at one corner up by more than
-it lowers it at another.
+first integrator read 5.18 mV at ss_cold while the second integrator's common
+mode reached 47 mV at tt and 71 mV at ss_cold. Attempt 14 shows no switch size
+or dummy that removes the ph2e step at all three corners: every change tried
+raises the figure at tt or ff_hot, most of them at all three corners, and the
+two that lower it at ss_cold (the dummies on ph2e) raise it above 0.6 mV at tt
+and ff_hot. Attempt 15 shows that wider reference switches on the drawn cell
+raise the figure at every corner.
 
 The row stays on the open list. What is left at ss_cold is slew and phase
 margin together, which needs a third stage with more drive and a loop with
 more margin at once; the bias analysis of section 3 points to a string
-regulated against a replica third stage for that. What is left at tt and
-ff_hot is the ph2e step, which needs the two Cs1 bottom plates to present the
-same impedance at the edge whatever the DAC state.
+regulated against a replica third stage for that. What is left at ff_hot,
+and most of the 0.31 mV at tt, is the ph2e step, which needs the two Cs1
+bottom plates to present the same impedance at the edge whatever the DAC
+state.
 
 4.2 First integrator's common mode at ff_hot
 --------------------------------------------

@@ -101,7 +101,11 @@ test-timing:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The open list is printed whole, the project's own rows with it, before the
+# configurations are judged.
 test: unit layout
+	@echo "Open items (signoff/pending):"
+	@grep -v -e '^#' -e '^$$' signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:

@@ -63,8 +63,8 @@ and the decimator's flow are not built yet and stand on the open list.
 
 `make` runs every transistor bench at the typical corner in both modes.
 `make test` is what CI runs: the decimator's bench, the tests of the
-measurement scripts, the ring amplifier's layout, and `signoff run` on each
-configuration in `signoff/`.
+measurement scripts, the ring amplifier's layout, the whole open list of
+`signoff/pending`, and `signoff run` on each configuration in `signoff/`.
 `make layout` draws the ring amplifier in Magic into build/layout, and
 `make layout-picture` renders doc/ringamp_layout.png from it in KLayout.
 Other targets characterise blocks outside the sign-off rows at tt, ss_cold and

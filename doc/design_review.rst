@@ -307,8 +307,8 @@ otherwise.
        first moved the dc readings at tt by 0.009 %FS or less against 1e-3
        (2e-3 moved them by 0.034 %FS and was not taken), and the second saved
        a quarter of a precise-mode dc run for a shift of 0.021 %FS. A whole
-       ``.ci/run`` of the committed design took 3.23 core-hours of CPU time
-       and 1,930 s of wall time on eight cores, about 97 minutes of CPU on
+       ``.ci/run`` of the committed design took 3.08 core-hours of CPU time
+       and 1,728 s of wall time on eight cores, about 92 minutes of CPU on
        two (design notes, section 6).
      - the recorded CPU time of a whole ``.ci/run``
    * - B1

@@ -372,16 +372,19 @@ three mechanisms.
   lagged the outputs by 4 to 29 mV at the end of the phase, and the lag fed a
   creep into the summing nodes that the two halves, at different output
   levels, turned into a differential one. The committed cell's wider enable
-  removes most of it.
+  is aimed at it; with it the first integrator's tail at ss_cold fell from
+  2.95 to 0.78 mV.
 - The ph2e edge. At tt and ff_hot the committed cell's differential output
   is within 0.25 mV of its end value from 16 ns on, and the largest
   deviation lies in the last nanosecond, where the edge makes a step. In a
   copy of attempt 13 (below) on the schematic at ff_hot, both summing nodes
   and both outputs jump by about 50 mV together as ph2e falls, and the Cs1
   top plates by 72 and 83 mV. The bottom plates, held through a PMOS to vrefp
-  on one side and an NMOS to vrefn on the other, follow by 55 and 66 mV, so
-  the two sides' shares of the edge's charge differ, and the differential
-  step (0.27 mV there) changes sign with the DAC state.
+  on one side and an NMOS to vrefn on the other, follow by 55 and 66 mV, and
+  the differential step (0.27 mV there) changes sign with the DAC state,
+  which points to unequal shares of the edge's charge on the two sides.
+  Wider reference switches did not lower it (attempt 15), so the share is
+  not set by their resistance alone.
 
 The cell's wiring capacitance alone takes the figure from the schematic's to
 the extracted one. The extracted netlist with every parasitic capacitor of the
@@ -502,28 +505,29 @@ half-width dummy on each output, switched on en so that it turns on as the
 enable turns off. The committed cell carries the output-side dummies.
 
 Attempt 11 shows that the clipped gate drive is what keeps the first loop
-stable at ss_cold: with the full drive, the loop rings from rail to rail. At
-ss_cold the loop-gain bench gives 38 deg of phase margin at 106 MHz in fast
-mode (section 3.6), and more slew current with the same loop only moves the
-ringing. Attempt 13 raised the third stage's pull-down strength. It met the
-row on the schematic at tt and ff_hot and halved it at ss_cold, but the phase
-margin at ss_cold fell to 13 deg (``signoff sim benches/characterise.toml
-loopgain_int1 --corner ss_cold --schematic``), and on the extracted cell the
-first integrator read 5.18 mV at ss_cold while the second integrator's common
-mode reached 47 mV at tt and 71 mV at ss_cold. Attempt 14 shows no switch size
-or dummy that removes the ph2e step at all three corners: every change tried
-raises the figure at tt or ff_hot, most of them at all three corners, and the
-two that lower it at ss_cold (the dummies on ph2e) raise it above 0.6 mV at tt
-and ff_hot. Attempt 15 shows that wider reference switches on the drawn cell
-raise the figure at every corner.
+stable at ss_cold: with the full drive the loop rings, and settle_int1 reads
+116 mV with 242 mV of common mode there. At ss_cold the loop-gain bench gives
+38 deg of phase margin at 106 MHz in fast mode (section 3.6), so more slew
+current needs more phase margin with it. Attempt 13 raised the third stage's
+pull-down strength. It met the row on the schematic at tt and ff_hot and
+halved it at ss_cold, but the phase margin at ss_cold fell to 13 deg
+(``signoff sim benches/characterise.toml loopgain_int1 --corner ss_cold
+--schematic``), and on the extracted cell the first integrator read 5.18 mV at
+ss_cold while the second integrator's common mode reached 47 mV at tt and 71
+mV at ss_cold. Attempt 14 shows no switch size or dummy that removes the ph2e
+step at all three corners: every change tried raises the figure at tt or
+ff_hot, most of them at all three corners, and the two that lower it at
+ss_cold (the dummies on ph2e) raise it above 0.6 mV at tt and ff_hot. Attempt
+15 shows that wider reference switches on the drawn cell raise the figure at
+every corner.
 
 The row stays on the open list. What is left at ss_cold is slew and phase
 margin together, which needs a third stage with more drive and a loop with
 more margin at once; the bias analysis of section 3 points to a string
 regulated against a replica third stage for that. What is left at ff_hot,
-and most of the 0.31 mV at tt, is the ph2e step, which needs the two Cs1
-bottom plates to present the same impedance at the edge whatever the DAC
-state.
+and most of the 0.31 mV at tt, is the ph2e step, which most likely needs
+the two sides of Cs1 to take equal shares of the edge's charge whatever the
+DAC state.
 
 4.2 First integrator's common mode at ff_hot
 --------------------------------------------
@@ -746,24 +750,25 @@ and the readings did not move between the two tolerances.
 
 The whole CI run (``.ci/run`` in a fresh clone with an empty HOME, tests,
 layout and ``signoff run`` on both configurations, with every bench at its
-corners and samples and every fault) of the committed design took 1,930 s of
-wall time and 11,625 s, 3.23 core-hours, of CPU time (user plus system) on
-this machine's eight cores, partly beside a ``make crossings``, and ended
-with SIGNOFF OPEN on both configurations. Its values.csv matches, figure for
-figure, a separate ``signoff run signoff/tahra.toml`` of the same commit. The
-cell with minimum common-mode switches took 1,403 s and 9,074 s (2.52
-core-hours); no run has split the 28 % rise between the wider switches'
-longer transients and the sharing of the machine. By the run folders' times
-of the earlier cell, the dc bench takes 52 % of the simulation time, ripple
-25 %, and fullscale and startup 6 % each. On two cores the committed design's
-CPU time would take about 97 minutes, inside the 120 minutes but with less
-room for the loop model and the decimator's flow than before. Two whole
-``signoff run signoff/tahra.toml`` runs of earlier designs, each beside a
-``make crossings``, took 11,675 s of CPU time at trtol 7 (on a design since
-reverted, section 4.1) and 9,804 s at trtol 10; the committed design's run
-of section 7, beside the crossings and up to twelve scratch simulations,
-took 19,953 s, which suggests that CPU time on this machine grows with its
-load.
+corners and samples and every fault) of the committed design, alone on the
+machine, took 1,728 s of wall time and 11,072 s, 3.08 core-hours, of CPU time
+(user plus system) on its eight cores, and ended with SIGNOFF OPEN on both
+configurations. An earlier CI run of the same design, partly beside a ``make
+crossings``, took 1,930 s and 11,625 s. Both runs' values.csv match, figure
+for figure, a separate ``signoff run signoff/tahra.toml`` of the same design.
+The cell with minimum common-mode switches took 1,403 s and 9,074 s (2.52
+core-hours) in one CI run and 1,158 s and 7,315 s in another; no run has split
+the rise between the wider switches' transients and the machine's load. By the
+run folders' times of the earlier cell, the dc bench takes 52 % of the
+simulation time, ripple 25 %, and fullscale and startup 6 % each. On two cores
+the committed design's CPU time would take about 92 minutes, inside the 120
+minutes but with less room for the loop model and the decimator's flow than
+before. Two whole ``signoff run signoff/tahra.toml`` runs of earlier designs,
+each beside a ``make crossings``, took 11,675 s of CPU time at trtol 7 (on a
+design since reverted, section 4.1) and 9,804 s at trtol 10; the committed
+design's run of section 7, beside the crossings and up to twelve scratch
+simulations, took 19,953 s, which suggests that CPU time on this machine grows
+with its load.
 
 7. Corners
 ==========

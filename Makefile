@@ -105,7 +105,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # configurations are judged.
 test: unit layout
 	@echo "Open items (signoff/pending):"
-	@grep -v -e '^#' -e '^$$' signoff/pending
+	@awk '!/^#/ && NF' signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:

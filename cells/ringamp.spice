@@ -21,7 +21,7 @@ XMmp  modeb mode vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.
 * 2 Ccm times the output common-mode error on each summing node every clock.
 * Transmission gates pass the plates anywhere in the output range at ss_cold.
 * The enable PMOS is three times the minimum width, so that at ss_cold the
-* plates keep up with the outputs through the end of the phase. The channel
+* plates follow the outputs more closely to the end of the phase. The channel
 * charge it leaves on an output as it opens follows the output's level, so a
 * half-width dummy on each output, switched on the opposite phase, takes it
 * back.

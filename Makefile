@@ -11,6 +11,7 @@ MODES    := 0 1
 include mk/logic.mk
 
 .PHONY: all results blocks op loopgain noise timing crossings unit test test-timing clean
+.PHONY: test-scripts transfer power-blocks
 .PHONY: layout layout-picture
 
 all: results
@@ -48,6 +49,13 @@ noise:
 
 timing:
 	@$(SIM) $(EXTRA) timing --corner tt --at mode=0,1
+
+# DC error over eleven levels, and supply power by block, at typical
+transfer:
+	@$(SIM) $(EXTRA) transfer --corner tt --at mode=0,1 --out build/transfer
+
+power-blocks:
+	@$(SIM) $(EXTRA) power_blocks --corner tt --at mode=0,1
 
 # ==============================================================================
 # Crossings of the specification's ranges
@@ -94,10 +102,14 @@ layout-picture: layout
 # CI
 # ==============================================================================
 
-unit: sinc3-bench test-readout test-waveforms test-timing
+unit: sinc3-bench test-readout test-waveforms test-timing test-scripts
 
 test-timing:
 	@python3 -m unittest discover -s tests -p 'test_timing.py'
+
+test-scripts:
+	@python3 -m unittest discover -s tests -p 'test_agreement.py'
+	@python3 -m unittest discover -s tests -p 'test_datasheet_table.py'
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -1,0 +1,3 @@
+.subckt leaf a b
+R1 a b 2k
+.ends leaf

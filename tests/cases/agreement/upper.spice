@@ -1,0 +1,3 @@
+.subckt upper a b
+Xl a b leaf
+.ends upper

@@ -9,6 +9,7 @@ SIM      := $(SIGNOFF) sim
 MODES    := 0 1
 
 include mk/logic.mk
+include mk/flow.mk
 
 .PHONY: all results blocks op loopgain noise timing crossings unit test test-timing clean
 .PHONY: test-scripts transfer power-blocks
@@ -102,7 +103,7 @@ layout-picture: layout
 # CI
 # ==============================================================================
 
-unit: sinc3-bench test-readout test-waveforms test-timing test-scripts
+unit: sinc3-bench test-readout test-waveforms test-timing test-scripts test-flow-figures
 
 test-timing:
 	@python3 -m unittest discover -s tests -p 'test_timing.py'

@@ -9,6 +9,7 @@ SIM      := $(SIGNOFF) sim
 MODES    := 0 1
 
 include mk/logic.mk
+include mk/model.mk
 
 .PHONY: all results blocks op loopgain noise timing crossings unit test test-timing clean
 .PHONY: layout layout-picture
@@ -94,7 +95,7 @@ layout-picture: layout
 # CI
 # ==============================================================================
 
-unit: sinc3-bench test-readout test-waveforms test-timing
+unit: sinc3-bench test-readout test-waveforms test-timing test-model
 
 test-timing:
 	@python3 -m unittest discover -s tests -p 'test_timing.py'

@@ -10,6 +10,7 @@ MODES    := 0 1
 
 include mk/logic.mk
 include mk/flow.mk
+include mk/model.mk
 
 .PHONY: all results blocks op loopgain noise timing crossings unit test test-timing clean
 .PHONY: test-scripts transfer power-blocks
@@ -103,7 +104,7 @@ layout-picture: layout
 # CI
 # ==============================================================================
 
-unit: sinc3-bench test-readout test-waveforms test-timing test-scripts test-flow-figures
+unit: sinc3-bench test-readout test-waveforms test-timing test-scripts test-flow-figures test-model
 
 test-timing:
 	@python3 -m unittest discover -s tests -p 'test_timing.py'

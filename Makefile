@@ -13,7 +13,7 @@ include mk/flow.mk
 include mk/model.mk
 
 .PHONY: all results blocks op loopgain noise timing crossings unit test test-timing clean
-.PHONY: test-scripts transfer power-blocks
+.PHONY: test-scripts transfer power-blocks model-records
 .PHONY: layout layout-picture
 
 all: results
@@ -58,6 +58,10 @@ transfer:
 
 power-blocks:
 	@$(SIM) $(EXTRA) power_blocks --corner tt --at mode=0,1
+
+# Loop model's DC transfer and long spectrum at each corner and mode
+model-records:
+	@$(SIM) $(EXTRA) model_records --corner $(CORNERS) --at mode=0,1 --out build/model-records
 
 # ==============================================================================
 # Crossings of the specification's ranges
@@ -112,6 +116,7 @@ test-timing:
 test-scripts:
 	@python3 -m unittest discover -s tests -p 'test_agreement.py'
 	@python3 -m unittest discover -s tests -p 'test_datasheet_table.py'
+	@python3 -m unittest discover -s tests -p 'test_characterise.py'
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

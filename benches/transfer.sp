@@ -92,6 +92,9 @@ Xdut   INP INN VREFP VREFN VCM CLK MODE DOUT VDD 0 tahra
 .ic v(xdut.y1p)={vcm} v(xdut.y1n)={vcm} v(xdut.y2p)={vcm} v(xdut.y2n)={vcm}
 .ic v(xdut.v)=0 v(xdut.vb)={vdd} v(xdut.xlat.q)=0 v(xdut.xlat.qb)={vdd}
 
+* the sign-off configuration's solver settings, so that each reading is made
+* as the dc bench makes it
+.options klu bypass=1 reltol=1.5e-3 trtol=10
 .tran {tclk/20} {tstop}
 
 .control

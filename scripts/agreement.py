@@ -10,7 +10,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import characterise                                            # noqa: E402
 import command_deck                                            # noqa: E402
+import model                                                   # noqa: E402
 import readout                                                 # noqa: E402
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -97,13 +99,13 @@ def transistor_run(mode, run_dir):
 
 def model_run(params, mode, run_dir):
     """Readings and segment bits of the noiseless loop model, same sequence."""
-    import model
-
     segments = [(0.0, PRECLOCKS + 1)] + [(level, readout.READING_CLOCKS) for level in LEVELS]
     bits = model.dc_bits(params, mode, segments, run_dir, noiseless=True)
     readings, streams = {}, []
     for index, level in enumerate(LEVELS):
-        start = PRECLOCKS + index * readout.READING_CLOCKS
+        # DOUT at rising edge m holds the decision of clock m - 1, which is the
+        # model's bit m - 2, so the segment's first edge, npre + 1, is bit npre - 1.
+        start = PRECLOCKS - 1 + index * readout.READING_CLOCKS
         stream = bits[start:start + readout.READING_CLOCKS]
         if len(stream) != readout.READING_CLOCKS:
             raise AgreementError(f"model gave {len(bits)} bits, too few for segment {index}")
@@ -127,15 +129,14 @@ def main(argv=None):
     mode = int(round(args.mode))
     run_dir = Path(args.out)
 
-    import characterise
-
     try:
-        params = characterise.characterise(mode, run_dir / "blocks")
-        model, model_bits = model_run(params, mode, run_dir / "model")
+        characterise.characterise(mode, run_dir / "blocks", loose=True)
+        params = model.read_params(run_dir / "blocks" / characterise.PARAMS_FILE)
+        modelled, model_bits = model_run(params, mode, run_dir / "model")
         transistors, transistor_bits = transistor_run(mode, run_dir / "modulator")
-        worst, level = max_difference(transistors, model)
+        worst, level = max_difference(transistors, modelled)
     except (AgreementError, command_deck.DeckError, readout.ReadoutError,
-            characterise.CharacteriseError) as error:
+            characterise.CharacteriseError, model.ModelError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
 
@@ -144,7 +145,7 @@ def main(argv=None):
         print(f"# {level_fs:+} FS: first {leading_match(transistor_bits[index], model_bits[index])}"
               f" bits of the segment match")
         print(f"transistor_{tag}_pct = {100 * transistors[level_fs]:.6f}")
-        print(f"model_{tag}_pct = {100 * model[level_fs]:.6f}")
+        print(f"model_{tag}_pct = {100 * modelled[level_fs]:.6f}")
     print(f"# worst at {level:+} FS")
     print(f"max_diff_pct = {worst:.6f}")
     return 0

@@ -179,12 +179,24 @@ class FitTest(unittest.TestCase):
         with self.assertRaisesRegex(CharacteriseError, "ill-conditioned"):
             characterise.fit_integrators(y1, y2, inputs, self.decisions)
 
-    def test_second_dead_zone_needs_steps_against_the_dac(self):
-        # y1 within 0.2 FS keeps every second step on the sign of -v
+    def test_second_dead_zone_folds_without_steps_against_the_dac(self):
+        # y1 within 0.2 FS keeps every second step on the sign of -v, so a
+        # dead zone comes back inside the DAC terms, as for the first one
         drive = 0.2 * self.inputs / 0.75
-        state = np.zeros(len(drive) + 1)
-        with self.assertRaisesRegex(CharacteriseError, "against the DAC"):
-            characterise.fit_steps(state, drive, self.decisions, 0.5, 0.125, True)
+        state = [0.0]
+        for x, v in zip(drive, self.decisions):
+            s = 0.5 * x - 0.125 * v
+            state.append(state[-1] + s - 0.002 * np.sign(s))
+        fitted = characterise.fit_steps(state, drive, self.decisions, 0.5, 0.125, True)
+        self.assertTrue(fitted["deadzone_folded"])
+        self.assertEqual(fitted["deadzone"], 0.0)
+        self.assertAlmostEqual(fitted["dac_pos"], 0.125 - 0.002, delta=1e-9)
+        self.assertAlmostEqual(fitted["gain"], 0.5, delta=1e-9)
+
+    def test_separable_dead_zone_is_not_folded(self):
+        y1, y2 = open_loop(self.inputs, self.decisions, KNOWN)
+        fitted = characterise.fit_steps(y2, y1[1:], self.decisions, 0.5, 0.125, True)
+        self.assertFalse(fitted["deadzone_folded"])
 
     def test_lengths_must_line_up(self):
         y1, y2 = open_loop(self.inputs, self.decisions, KNOWN)

@@ -61,7 +61,8 @@ power-blocks:
 
 # Loop model's DC transfer and long spectrum at each corner and mode
 model-records:
-	@$(SIM) $(EXTRA) model_records --corner $(CORNERS) --at mode=0,1 --out build/model-records
+	@$(SIM) benches/records.toml model_records --corner $(CORNERS) --at mode=0,1 \
+	    --out build/model-records
 
 # ==============================================================================
 # Crossings of the specification's ranges

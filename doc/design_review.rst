@@ -66,7 +66,8 @@ otherwise.
        noise budget carries flicker and the kT/C of Coff as lines of their
        own.
      - ``make noise``: the .noise estimate of the first integrator (recorded
-       in the design notes); sndr_fast and sndr_precise once the model exists
+       in the design notes); sndr_fast and sndr_precise from the loop model
+       at every corner (sndr_fast at ss_cold and ff_hot on the open list)
    * - R4
      - The dead zone moves with VDD - VTn - abs(VTp) from 0.35 to 1.06 V over
        the corners, so one resistor either loses the dead zone or leaves 10 to
@@ -108,7 +109,9 @@ otherwise.
      - moderate
      - Odd bins 73 and 19, the mean removed, a Hann window, three bins each
        side as signal and bins 3 to the band edge as noise.
-     - the model bench and a test of its SNDR measurement (not built yet)
+     - the model bench, and tests/test_spectrum.py (known SNR within 0.2 dB,
+       twice the noise 3 dB lower, a tone off its bin refused, garbled
+       records)
    * - R9
      - The DC budget was summed in root sum square although every term is a
        fixed number at one corner and seed.
@@ -135,7 +138,8 @@ otherwise.
        understated the second integrator's shaped kT/C.
      - moderate
      - Corrected in the plan's table.
-     - the model bench printing each noise source (not built yet)
+     - the model bench, which prints each noise line at every corner (design
+       notes, section 14)
    * - R13
      - No bench of a models configuration prints ringamp.area_um2.
      - moderate
@@ -277,7 +281,9 @@ otherwise.
        tt the amplifier line is 80.9 dB (implied SNDR 69.0 dB), but at ss_cold
        and ff_hot it is 75.0 and 72.9 dB (68.3 and 67.7 dB), below 68.5 dB,
        and follows the loop's small-signal spread.
-     - ``make noise``; sndr_fast once the loop model exists (open list)
+     - ``make noise``; sndr_fast from the loop model at every corner, whose
+       first-amplifier line is 71.1 and 71.9 dB at ss_cold and ff_hot (open
+       list)
    * - C8
      - comparator_tb gave the comparator 1 ns between a sharp clock and ph2,
        while the clock generator gives 0.46 to 0.79 ns through the phc

@@ -13,8 +13,8 @@ These notes record each design failure met while the modulator was built and
 taken through its corners, with its cause and its fix, and the estimates that
 the plan asks for. Every figure names the run that made it and says whether it
 comes from the schematic (kit devices with junction areas and estimated wire
-loads) or from the extracted layout of the ring amplifier, which is the only
-drawn cell. Runs are ``signoff sim`` of a bench, with the corner named. Unless
+loads), from the extracted layout of the ring amplifier, which is the only
+drawn cell, or from the loop model (sections 14 and 15). Runs are ``signoff sim`` of a bench, with the corner named. Unless
 a note says otherwise, the netlists are those committed alongside it.
 
 2. Ring amplifier, first build
@@ -770,6 +770,24 @@ design's run of section 7, beside the crossings and up to twelve scratch
 simulations, took 19,953 s, which suggests that CPU time on this machine grows
 with its load.
 
+With the loop model, the agreement runs and the decimator's flow added, one
+whole ``signoff run signoff/tahra.toml`` on six cores, beside the model
+records of section 14 on two more, took 3,452 s of wall time and 18,288 s of
+CPU time. The figures of the datasheet and of sections 14 and 15 come from
+it. Summed over their runs, the benches took these wall times: dc 5,465 s,
+ripple 3,839 s, agreement 2,163 s, model 2,098 s, fullscale 979 s, startup
+964 s, sine 645 s, settle_int1 622 s, settle_int2 439 s, sinc3_flow 426 s and
+power 174 s. The model bench has since dropped its second seed, which the
+model records still run, and the planted model fault runs at tt alone.
+
+CPU time on this machine also depends on how many simulations share it. A
+64-clock dc run at tt in fast mode took 25.6 s of user time alone, 24.4 and
+24.6 s with two copies side by side, and 34.6 to 41.4 s (38.9 s on average)
+with eight copies side by side on the eight cores (own copies of one signoff
+deck, run with ngspice directly). ``signoff run`` uses every core, so a CI run
+here spends about 1.5 times the CPU time per simulation that the same work
+takes on two cores.
+
 7. Corners
 ==========
 
@@ -1167,6 +1185,10 @@ ff_hot.
      - a ratio change leaves the sample counter running
      - decimator_bench
      - failures counted by the bench
+   * - integrator2_dac_cap_as_cs2
+     - Cd2 drawn with Cs2's geometry, 100 fF in place of 25 fF
+     - sndr_fast_typical (model)
+     - 61.3 dB at tt against 69.1 dB without it (model), the only corner it runs at
 
 13. Blocks
 ==========
@@ -1193,3 +1215,326 @@ sized at tt.
 - Decimator bench: unknown outputs were first checked only on falling edges,
   which missed a valid flip-flop left without a reset; the bench now checks on
   rising edges too.
+
+14. Loop model
+==============
+
+The loop model (model/tahra_loop.sv) is a real-number SystemVerilog
+description of the two integrators, the comparator and the DAC, one clock per
+step, run in Icarus. Its equations, in units of full scale, are these.
+
+.. code-block:: text
+
+    s1      = g1 (u + e_cs1 + e_amp1) - d1(v) + o1
+    y1[n+1] = (1 - l1) y1[n] + s1 - z1 sign(s1) - r1 s1 |s1|
+    s2      = g2 (y1[n+1] + e_cs2 + e_amp2) - d2(v) + o2
+    y2[n+1] = (1 - l2) y2[n] + s2 - z2 sign(s2) - r2 s2 |s2|
+    v[n+1]  = sign(y2[n+1] + c_off + v[n] c_hys / 2)
+
+The model and agreement benches each fit these parameters at their own corner
+from block simulations through signoff's header and netlist, with the ring
+amplifier extracted (scripts/characterise.py). The decks are in benches/model.
+
+- int_steps: both integrators with the clock generator, the DAC latch and the
+  comparator as load, driven open loop for 40 clocks by a fixed pseudo-random
+  sequence of inputs from -0.75 to +0.75 FS and decisions chosen to keep y1
+  and y2 within 0.5 FS. y1 and y2 are read a quarter clock after their
+  top-plate switches open. Each integrator's gain, DAC step, leak, offset,
+  dead zone and settling term come from a linear least-squares fit. Every
+  first step has the sign of -v, so the first dead zone cannot be told from
+  the DAC step and is carried by it; the second is fitted where enough steps
+  go against its DAC, and carried by the DAC in the same way otherwise.
+- cmp_trip: the comparator with its real clock and a slow differential ramp
+  up and down across zero, 50 uV per decision, read for its offset and
+  hysteresis.
+- noise_amp: .noise of each integrator in its integrating phase, on the
+  schematic half of the ring amplifier, because the drawn cell has no port at
+  the offset-storage gate where the auto-zero sets the operating point. The
+  flicker part is the 1/f line through the spectrum at 1 kHz, the white part
+  is doubled and the flicker part shaped for the correlated double sampling,
+  as in section 5, and the result is the per-clock white variance that puts
+  the same power in band.
+- ktc: .noise of each sampling network (switch and capacitor) integrated over
+  frequency, for the sampling and the transfer phase.
+
+The steps deck runs at reltol 3e-4 and took 61 to 69 s of CPU; against
+reltol 1e-4 its first integrator's modelled steps moved by at most 1.2e-5 FS
+and its second's by 4.8e-4 FS, inside that integrator's own fit residual.
+The first integrator fits to 6e-6 to 2e-5 FS rms, except at ss_cold in fast
+mode (1.8e-4 FS), where its late ringing is the settle_int1 miss. The second
+integrator fits to 1.5e-4 to 2.9e-3 FS rms; its output still creeps by about
+0.25 mV/ns when its phase ends, by an amount that depends on history, and no
+static term tried (cubic and absolute step, previous step, y2 squared, y2
+times the step, comparator kickback) removed it. Its error enters the loop
+after the first integrator's gain, so it is first-order shaped. The comparator
+reads zero offset and hysteresis to within the ramp's 5.6e-5 FS at every
+corner, as a matched StrongArm latch should without mismatch. Note that the
+comparator decides before y2 makes a post-phase step of up to 3.5e-3 FS at tt,
+which the model's equations do not carry.
+
+The SNDR follows the plan's definition (mean removed, Hann window, three bins
+each side of the tone as signal, bins 3 to the band edge as noise) in
+scripts/spectrum.py, on 1,048,576 clocks in fast mode and 4,194,304 in
+precise mode, which keeps 8,192 bins in band. At the estimated noise, eight
+seeds scattered by 0.075 and 0.073 dB rms (largest pair 0.20 and 0.23 dB),
+against 0.37 and 0.24 dB rms at 65,536 clocks. The bench prints a second
+seed's figure at every corner. With ideal parameters the model gives
+69.59 dB in fast mode on 65,536 clocks, as the plan, and 99.86 dB in precise
+mode, 1.06 dB above the plan's 98.8 dB; its bits equal scripts/ideal_loop.py
+bit for bit, and the precise figure moves by about 1 dB with the tone's
+starting phase.
+
+Each noise line below the tone comes from its source's variance and its
+transfer to the input over the measurement's own bins (white at the input for
+Cs1 and the first amplifier, first-order shaped through the first integrator
+for Cs2 and the second amplifier); a run with one source alone agreed within
+0.5 dB. The quantisation line is a noiseless run. The next table gives the
+model bench's figures from the whole ``signoff run signoff/tahra.toml`` of
+section 6. The noise lines are estimates from .noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - SNDR (second seed)
+     - Quantisation
+     - Cs1 kT/C
+     - First amplifier
+     - Cs2 kT/C
+     - Second amplifier
+   * - tt, fast
+     - 69.13 (69.01) dB
+     - 69.86 dB
+     - 83.98 dB
+     - 77.48 dB
+     - 94.98 dB
+     - 89.69 dB
+   * - ss_cold, fast
+     - **67.26** (67.36) dB
+     - 69.74 dB
+     - 86.04 dB
+     - 71.09 dB
+     - 97.42 dB
+     - 86.66 dB
+   * - ff_hot, fast
+     - **67.65** (67.52) dB
+     - 69.93 dB
+     - 82.54 dB
+     - 71.86 dB
+     - 93.45 dB
+     - 83.25 dB
+   * - tt, precise
+     - 84.42 (84.47) dB
+     - 97.85 dB
+     - 90.00 dB
+     - 86.17 dB
+     - 113.05 dB
+     - 108.81 dB
+   * - ss_cold, precise
+     - 79.90 (79.95) dB
+     - 98.09 dB
+     - 92.06 dB
+     - 80.24 dB
+     - 115.48 dB
+     - 107.53 dB
+   * - ff_hot, precise
+     - 78.71 (78.76) dB
+     - 98.82 dB
+     - 88.56 dB
+     - 79.23 dB
+     - 111.50 dB
+     - 102.80 dB
+
+Precise mode meets its 76 dB at every corner and its 82 dB stretch at tt
+only. Fast mode meets 68 dB at tt only. At ss_cold and ff_hot the first ring
+amplifier's line falls to 71.1 and 71.9 dB, 6 dB worse than at tt, on top of
+a quantisation line near 69.9 dB, which leaves 67.3 and 67.6 dB. Both follow
+the loop's small-signal behaviour of section 5: at ss_cold the 38 deg phase
+margin peaks the closed-loop noise, and at ff_hot the crossover above 230 MHz
+widens its bandwidth. This estimate reads the held step, not the summing
+node, and comes out 1.5 times the noise_int1 figure at tt. No design change
+has been tried against it yet, so sndr_fast stays on the open list with its
+figures and no attempt recorded.
+
+The model's records too long for CI are make targets. ``make model-records``
+runs the DC transfer over 41 levels from -0.8 to +0.8 FS (read through sinc3
+at ratio 64 after 256 clocks, and as the mean over 65,536 clocks, noiseless)
+and the long spectrum at each corner and mode, each on parameters fitted at
+its own corner with the sign-off solver settings. Its long spectra repeat the
+model bench's SNDR figures to the last digit. The next table gives the
+largest transfer error of its run on the committed design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast, sinc3 / mean
+     - Precise, sinc3 / mean
+   * - tt
+     - 0.037 / 0.029 %FS
+     - 0.045 / 0.039 %FS
+   * - ss_cold
+     - 0.092 / 0.078 %FS
+     - 0.029 / 0.004 %FS
+   * - ff_hot
+     - 0.060 / 0.041 %FS
+     - 0.183 / 0.172 %FS
+
+At ff_hot in precise mode the error is mostly a gain error, from +0.17 %FS at
+-0.8 FS to -0.11 %FS at +0.8 FS, which goes with that fit's first-integrator
+leak of 1.6e-3 per clock, the largest of the six. A first run of these records
+from benches/characterise.toml, which has no solver settings of its own, fitted
+at the simulator's default tolerances and gave SNDR figures up to 0.2 dB apart
+from the model bench's, with the second integrator's settle term at -0.0098
+against -0.0017 at tt; the records now run from benches/records.toml, which
+includes the sign-off configuration.
+
+15. Model against transistors
+=============================
+
+The agreement bench fits the model at its corner as the model bench does, and
+runs the whole modulator in the fullscale bench's deck at +0.25 and -0.5 FS,
+256 clocks each after 8 at zero. Both bitstreams are read by
+scripts/readout.py through rtl/sinc3.sv at ratio 64, and the model runs
+noiseless, since the transistors' devices are silent in transient. The model
+takes the same input sequence; DOUT at the rising edge of clock m carries the
+decision of clock m - 1, which is the model's bit m - 2, and with that
+alignment the first 13 bits of the +0.25 FS segment at tt agree bit for bit
+before the two chaotic bitstreams part. The readings are compared without
+subtracting the zero-input reading, so the model's offsets are tested too.
+The next table gives the raw readings and their largest difference, from the
+whole ``signoff run`` of section 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - Transistors, +0.25 / -0.5 FS
+     - Model, +0.25 / -0.5 FS
+     - Largest difference
+   * - tt, fast
+     - 25.0305 / -50.0053 %
+     - 25.0076 / -49.9977 %
+     - 0.023 %FS
+   * - ss_cold, fast
+     - 25.1259 / -50.1274 %
+     - 25.0336 / -50.0671 %
+     - 0.092 %FS
+   * - ff_hot, fast
+     - 24.9733 / -49.9359 %
+     - 25.0069 / -49.9741 %
+     - 0.038 %FS
+   * - tt, precise
+     - 24.9886 / -50.0122 %
+     - 25.0160 / -50.0076 %
+     - 0.027 %FS
+   * - ss_cold, precise
+     - 25.0343 / -50.0534 %
+     - 24.9908 / -49.9985 %
+     - 0.055 %FS
+   * - ff_hot, precise
+     - 25.0320 / -49.8772 %
+     - 24.9802 / -49.8878 %
+     - 0.052 %FS
+
+The worst case is ss_cold in fast mode, where both transistor readings lie
+about 0.13 %FS further from zero than the model's. The first integrator slews
+and rings late in its phase there (section 4.1), and its fit residual is the
+largest of all corners (1.8e-4 FS), so the model's settling term carries that
+behaviour only in part. The fit takes no
+reading of the whole modulator, so the model must agree at any level in range,
+and the 41-level transfer of ``make model-records`` shows how it reads between
+the two levels.
+
+The planted fault integrator2_dac_cap_as_cs2 draws Cd2 with Cs2's geometry.
+The fit then reads the second DAC step as 0.495 FS in place of 0.125 FS at
+tt, and the model's fast-mode SNDR falls to 61.3 dB. The fault runs against
+sndr_fast_typical, the project's tt row of the same figure, because
+sndr_fast misses at ss_cold and ff_hot without it. No transistor row was run
+with this fault.
+
+16. Decimator flow
+==================
+
+The sinc3 decimator is taken through the stock OpenROAD flow on sky130hd with
+the sky130_fd_sc_hd cells by ``make sinc3-flow``, the command of the
+sinc3_flow bench. The settings are in flow/config.mk and the constraints in
+flow/sinc3.sdc. The flow runs from a clean build/flow and writes nothing
+elsewhere. Yosys reads the RTL through slang and maps it for area, because
+the 50 ns clock leaves ample slack. The floorplan is at 40 % utilisation,
+setup and hold are repaired with 0.1 ns margins, and the router's seed is
+fixed (OR_SEED 42), on two threads.
+
+The flow repairs timing at two corners, both cold, as listed in the next
+table. At 1.6 V the slow view is slower at -40 C than at 100 C, and the fast
+view at -40 C is the quicker one at light loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty view
+   * - slow
+     - sky130_fd_sc_hd__ss_n40C_1v60
+   * - fast
+     - sky130_fd_sc_hd__ff_n40C_1v95
+
+The clock is constrained at the fast mode's 20 MHz (50 ns). DIN comes from
+the DAC latch, which changes it a few ns after the falling edge of CLK, so it
+is launched by the falling edge with a maximum of 5 ns and a minimum of
+0.3 ns. RATIO and RST_N come from registers on the same clock and the words
+are read by one, so these ports have 10 ns maximum and 0 ns minimum budgets
+from the rising edge. Every input is driven by a buf_2 and every output
+carries 5 fF. The SDC sets the 5 % derate (early 0.95, late 1.05), so the flow
+repairs against it.
+
+After the flow, flow/sta.tcl runs once for each corner through the flow's
+``make run``, on 6_final.odb with that corner's Liberty alone, the SDC and the
+flow's OpenRCX extraction, which is nominal and used at both corners. A
+corner's slack is the worse of its worst max check (setup, recovery) and its
+worst min check (hold, removal). The routing figure is the detailed router's
+final DRC count plus the net violations of the final antenna check. The area
+is the core area from the flow's final metrics. scripts/flow_figures.py reads
+these reports and fails on any that is missing or cannot be read.
+
+The next table gives the flow's figures (``signoff sim signoff/tahra.toml
+sinc3_flow``, three runs with the same figures, and the whole ``signoff run``
+of section 6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Routing violations (DRC and antenna)
+     - 0
+     - 0
+   * - Worst slack, slow corner
+     - 0 ns min
+     - 0.379 ns (removal, RST_N)
+   * - Worst slack, fast corner
+     - 0 ns min
+     - 0.134 ns (hold, RATIO)
+   * - Setup slack, slow and fast corner
+     -
+     - 10.37 ns and 17.42 ns (DIN into the decimator's first accumulator)
+   * - Core area
+     -
+     - 33,616 um^2
+   * - Standard-cell area, taps included
+     -
+     - 15,212 um^2
+
+Synthesis gives 1,532 cells (13,700 um^2). The clock tree has 19 buffers, and
+timing repair adds 48. Among them are delay cells on RST_N and RATIO, because
+their hold budgets count from the clock port while their registers see about
+1.3 ns of tree latency at the slow corner. A KLayout DRC of 6_final.gds with
+the platform's deck, run once outside the bench, found no violation. The
+fast-corner hold margin of 0.134 ns rests on the nominal extraction; the
+flow has no minimum-RC view here.
+
+Three runs of the bench took 5 min 49 s to 6 min 32 s and 563 to 635 s of
+CPU time (user plus system). The router's pin access, about 77 s at global
+and again at detailed routing, and the detailed routing itself take most of
+it.

@@ -61,6 +61,11 @@ def worst(values, row):
     return min(values)
 
 
+def spread(values):
+    """A statistic's interval, as signoff prints its two ends."""
+    return (min(values), max(values)) if values else None
+
+
 def source(row):
     bench = row["figure"].split(".")[0]
     return SOURCES.get(bench, "extracted")
@@ -78,7 +83,9 @@ def table(rows, values):
     lines = []
     for row in rows:
         found = by_row.get(row["name"], [])
-        figures = [worst([value for corner, value in found if corner == wanted], row)
+        figures = [spread([value for corner, value in found if corner == wanted])
+                   if "statistic" in row else
+                   worst([value for corner, value in found if corner == wanted], row)
                    for wanted in CORNERS]
         if not found:
             figures = [None] * len(CORNERS)
@@ -94,11 +101,13 @@ def table(rows, values):
 def number(value):
     if value is None:
         return ""
+    if isinstance(value, tuple):
+        return f"{number(value[0])} to {number(value[1])}"
     magnitude = abs(value)
-    if magnitude >= 100:
+    if magnitude >= 10:
         return f"{value:.1f}"
     if magnitude >= 1:
-        return f"{value:.3g}"
+        return f"{value:.2f}"
     return f"{value:.3f}" if magnitude >= 0.01 or value == 0 else f"{value:.2g}"
 
 

@@ -290,17 +290,23 @@ def sndr_command(args):
 
     # Without noise the second seed and the noiseless run repeat the first.
     runs = [lambda: sine_bits(params, mode, out, seed, False, clocks, image)]
-    if not silent(params):
-        runs += [lambda: sine_bits(params, mode, out, seed + 1, False, clocks, image),
-                 lambda: sine_bits(params, mode, out, seed, True, clocks, image)]
+    noisy = not silent(params)
+    if noisy:
+        runs += [lambda: sine_bits(params, mode, out, seed, True, clocks, image)]
+    if noisy and args.seeds == 2:
+        runs += [lambda: sine_bits(params, mode, out, seed + 1, False, clocks, image)]
     figures = [spectrum.mode_sndr(bits, mode) for bits in _parallel(runs, args.jobs)]
-    first, second, quiet = figures if len(figures) == 3 else figures * 3
+    first = figures[0]
+    quiet = figures[1] if noisy else first
+    second = figures[2] if len(figures) > 2 else first
+    seeds = f"seeds {seed} and {seed + 1}" if args.seeds == 2 else f"seed {seed}"
 
     print(f"# {MODE_NAMES[mode]} mode, {clocks} clocks, tone bin "
-          f"{spectrum.tone_bin(mode, clocks)}, seeds {seed} and {seed + 1}")
+          f"{spectrum.tone_bin(mode, clocks)}, {seeds}")
     print(f"sndr_db = {first:.3f}")
-    print(f"sndr_seed2_db = {second:.3f}")
-    print(f"seed_spread_db = {abs(first - second):.3f}")
+    if args.seeds == 2:
+        print(f"sndr_seed2_db = {second:.3f}")
+        print(f"seed_spread_db = {abs(first - second):.3f}")
     print("# Noise lines below are estimates in dB below the tone: quantisation from a "
           "noiseless run, each source from its rms and its transfer to the input.")
     print(f"quantisation_db = {quiet:.3f}")
@@ -386,6 +392,8 @@ def main(argv=None):
 
     sub = command("sndr", "SNDR of the -6 dBFS tone and the noise lines")
     sub.add_argument("--clocks", type=int, help="record length (default: the mode's)")
+    sub.add_argument("--seeds", type=int, default=2, choices=(1, 2),
+                     help="noisy runs, the second with the next seed")
     sub = command("linearity", "DC transfer through sinc3 and as long-run means")
     sub.add_argument("--levels", type=int, default=LINEARITY_LEVELS)
     sub.add_argument("--low", type=float, default=LINEARITY_LOW)

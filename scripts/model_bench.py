@@ -36,8 +36,10 @@ def main(argv=None):
     print(f"int1_fit_rms = {fitted['int1_fit_rms']:.4g}")
     print(f"int2_fit_rms = {fitted['int2_fit_rms']:.4g}")
     params = run_dir / "blocks" / characterise.PARAMS_FILE
+    # One seed here; make model-records runs the second that shows the
+    # record's scatter.
     return model.main(["sndr", "--params", str(params), "--mode", str(mode),
-                       "--out", str(run_dir / "model"), "--jobs", "1"])
+                       "--out", str(run_dir / "model"), "--jobs", "1", "--seeds", "1"])
 
 
 if __name__ == "__main__":

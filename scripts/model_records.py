@@ -31,9 +31,13 @@ def main(argv=None):
         params_path = run_dir / "blocks" / characterise.PARAMS_FILE
         params = model.read_params(params_path)
 
-        # long spectrum, seed 1, kept for the plots
-        bits = model.sine_bits(params, mode, run_dir / "spectrum")
-        print(f"sndr_long_db = {spectrum.mode_sndr(bits, mode):.3f}")
+        # long spectra of two seeds, the first kept for the plots
+        first = spectrum.mode_sndr(model.sine_bits(params, mode, run_dir / "spectrum"), mode)
+        second = spectrum.mode_sndr(model.sine_bits(params, mode, run_dir / "spectrum", seed=2),
+                                    mode)
+        print(f"sndr_long_db = {first:.3f}")
+        print(f"sndr_seed2_db = {second:.3f}")
+        print(f"seed_spread_db = {abs(first - second):.3f}")
     except (characterise.CharacteriseError, model.ModelError, spectrum.SpectrumError,
             ValueError) as error:
         print(f"model_records: {error}", file=sys.stderr)

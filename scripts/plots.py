@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import spectrum                                                # noqa: E402
 import waveforms                                               # noqa: E402
 
 import matplotlib                                              # noqa: E402
@@ -84,22 +85,21 @@ def transfer(tables, path, limit_pct=0.3):
 # Model spectrum
 # ==============================================================================
 
-def spectrum(records, path):
+def spectrum_plot(records, path):
     figure, axes = _figure()
     for label, record, osr in records:
-        bits = np.array([int(c) for c in Path(record).read_text().split()[0]], dtype=float)
-        u = 2 * bits - 1
-        u -= u.mean()
-        window = np.hanning(len(u))
-        power = np.abs(np.fft.rfft(u * window)) ** 2
+        bits = spectrum.read_bits(record)
+        power = spectrum.power_spectrum(2 * bits - 1)
         power /= power.max()
-        bins = np.arange(len(power))
-        frequency = bins / len(u)
-        axes.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-30), lw=0.6,
+        frequency = np.arange(len(power)) / len(bits)
+        # every eighth bin past the band edge, to keep the file small
+        edge = len(bits) // (2 * osr)
+        keep = np.r_[1:edge + 1, edge + 1:len(power):8]
+        axes.semilogx(frequency[keep], 10 * np.log10(power[keep] + 1e-30), lw=0.5,
                       label=f"{label} (band edge {1 / (2 * osr):.4g} fs)")
     axes.set_xlabel("frequency (fs)")
     axes.set_ylabel("power relative to the tone (dB)")
-    axes.set_ylim(-160, 5)
+    axes.set_ylim(-170, 5)
     axes.legend(fontsize=8)
     _save(figure, path)
 
@@ -124,7 +124,8 @@ def main(argv=None):
     elif args.plot == "transfer":
         transfer(args.table, args.out)
     else:
-        spectrum([(label, record, int(osr)) for label, record, osr in args.bits], args.out)
+        spectrum_plot([(label, record, int(osr)) for label, record, osr in args.bits],
+                      args.out)
     return 0
 
 

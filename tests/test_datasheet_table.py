@@ -41,6 +41,14 @@ class Table(unittest.TestCase):
         self.assertEqual(sndr[3], "model")
         self.assertEqual(dc[4], [0.041, None, None])
 
+    def test_statistic_prints_its_interval(self):
+        zero = {"name": "zero_fast", "figure": "dc.zero_pct", "statistic": "3sigma", "samples": 4}
+        values = [("zero_fast", "tt mode=0, 3sigma of 4 samples", 1.5),
+                  ("zero_fast", "tt mode=0, 3sigma of 4 samples", -1.0)]
+        lines = sheet.table([zero], values)
+        self.assertEqual(lines[0][4][0], (-1.0, 1.5))
+        self.assertIn("-1.00 to 1.50", sheet.render(lines, "run x"))
+
     def test_row_without_values_is_blank(self):
         lines = sheet.table([{"name": "none", "figure": "x.y", "max": 1}],
                             sheet.read_values(CASES / "values.csv"))

@@ -388,6 +388,18 @@ class Commands(RunFolder):
             self.assertTrue(line.startswith("#") or line in
                             (f"{name} = {value:.3f}" for name, value in values.items()), line)
 
+    def test_sndr_one_seed(self):
+        arguments = ["--params", str(CASES / "estimate_fast.params"), "--mode", "0",
+                     "--clocks", str(CLOCKS), "--seed", "5"]
+        both = figures(self.run_cli("sndr", *arguments, "--out", str(self.dir / "two")).stdout)
+        result = self.run_cli("sndr", *arguments, "--seeds", "1", "--out", str(self.dir / "one"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        one = figures(result.stdout)
+        self.assertNotIn("sndr_seed2_db", one)
+        self.assertNotIn("seed_spread_db", one)
+        for name in ("sndr_db", "quantisation_db"):
+            self.assertEqual(one[name], both[name])
+
     def test_sndr_ideal_has_no_noise_lines(self):
         result = self.run_cli("sndr", "--params", str(IDEAL), "--mode", "0",
                               "--out", str(self.dir / "ideal"), "--clocks", str(CLOCKS))

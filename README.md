@@ -24,17 +24,21 @@ into readings.
 
 ## Results
 
-The next table lists the transistor rows at the three corners. Figures marked
-E come from `signoff run signoff/tahra.toml`, with the ring amplifier
-extracted from its layout and the other blocks as schematics (kit devices with
-junction areas and estimated wire loads). Figures marked S come from the
-schematic alone, from `make op` and `make loopgain`. Where a cell holds two
-figures they are fast and precise mode. Figures in bold miss their limit and
-are on the open list in `signoff/pending`, with their causes in
+The datasheet is doc/datasheet.rst. The next table lists the main figures at
+the three corners, all from one `signoff run signoff/tahra.toml` of the
+committed design. Figures marked E come from ngspice with the ring amplifier
+extracted from its layout and the other blocks as schematics (kit devices
+with junction areas and estimated wire loads), figures marked M from the
+loop model fitted to block simulations at the same corner, and figures marked
+S from the schematic alone, from `make op` and `make loopgain`. Where a cell
+holds two figures they are fast and precise mode. Figures in bold miss their
+limit and are on the open list in `signoff/pending`, with their causes in
 doc/notes.rst.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| SNDR at -6 dBFS (M) | 68 / 76 dB | 69.13 / 84.42 | **67.26** / 79.90 | **67.65** / 78.71 |
+| Model against transistors, DC readings (M, E) | 0.2 %FS | 0.023 / 0.027 | 0.092 / 0.055 | 0.038 / 0.052 |
 | DC error at +0.25 FS (E) | 0.3 %FS | 0.009 / 0.032 | 0.027 / 0.017 | 0.047 / 0.040 |
 | DC error at -0.5 FS (E) | 0.3 %FS | 0.029 / 0.010 | 0.067 / 0.083 | 0.051 / 0.076 |
 | DC errors, four mismatch samples, worst (E) | 0.3 %FS | 0.041 / 0.065 | | |
@@ -54,10 +58,13 @@ doc/notes.rst.
 | First loop, crossover and phase margin (S) | | 47.5 MHz, 78 deg | 106 MHz, 38 deg | 234 MHz, 58 deg |
 | Second loop, crossover and phase margin (S) | | 13.8 MHz, 85 deg | 33.3 MHz, 60 deg | 80.5 MHz, 71 deg |
 | Ring amplifier area (layout) | | 4,223 um² | | |
+| Decimator after the flow: routing violations, slack slow / fast | 0, 0 ns | 0, 0.379 / 0.134 ns | | |
+| Decimator core area (flow) | | 33,616 um² | | |
 
-The loop rows are in fast mode (design notes, section 3.6). The area comes
-from `signoff run signoff/ringamp.toml`. The loop model, the agreement runs
-and the decimator's flow are not built yet and stand on the open list.
+The loop rows are in fast mode (design notes, section 3.6). The ring
+amplifier's area comes from `signoff run signoff/ringamp.toml` and the
+decimator's from its flow (design notes, section 16). The noise in the SNDR
+figures is an estimate from .noise (design notes, section 14).
 
 ## Use
 
@@ -65,6 +72,10 @@ and the decimator's flow are not built yet and stand on the open list.
 `make test` is what CI runs: the decimator's bench, the tests of the
 measurement scripts, the ring amplifier's layout, the whole open list of
 `signoff/pending`, and `signoff run` on each configuration in `signoff/`.
+`make sinc3-flow` takes the decimator through the OpenROAD flow into
+build/flow. `make model-records` runs the loop model's DC transfer and long
+spectra at every corner, `make transfer` the transistors' DC transfer over
+eleven levels and `make power-blocks` the supply power of each block.
 `make layout` draws the ring amplifier in Magic into build/layout, and
 `make layout-picture` renders doc/ringamp_layout.png from it in KLayout.
 Other targets characterise blocks outside the sign-off rows at tt, ss_cold and
@@ -75,8 +86,10 @@ cells) and `make crossings` (each block's shortest bench at the crossings of
 the supply, temperature and passive ranges).
 
 The project needs `signoff`, its sign-off tool, on the path, with ngspice,
-Icarus Verilog, Magic, netgen, KLayout, Python 3 with NumPy and the SKY130 kit
-under `$PDK_ROOT`.
+Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and the SKY130
+kit under `$PDK_ROOT`. The datasheet's plots (`scripts/plots.py`) also need
+Matplotlib.
 The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything that failed is on the open
 list in `signoff/pending`.
@@ -89,7 +102,9 @@ list in `signoff/pending`.
 | benches | ngspice decks, one per bench, and their shared fixture |
 | layout | The Magic script that draws the ring amplifier, and the picture script |
 | rtl, tb | The sinc3 decimator and its testbenches |
-| scripts | Readings, settling and timing figures from the benches' records |
+| model | The real-number SystemVerilog loop model and its testbench |
+| flow | The decimator's OpenROAD flow settings, constraints and timing script |
+| scripts | Readings, settling and timing figures, the loop model's fit and runs, SNDR, the flow's figures, and the datasheet's table and plots |
 | signoff | The sign-off configurations (modulator and drawn ring amplifier), the locked limits and the open list |
 | tests | Tests of the scripts, their inputs and the planted faults |
-| doc | The design review record and the design notes |
+| doc | The datasheet, the design review record, the design notes and their plots |

@@ -102,7 +102,7 @@ The decimator's ports are listed in the next table.
      - Asynchronous reset, active low
    * - ratio
      - input
-     - 0 decimates by 64, 1 by 256; a change clears the filter
+     - 0 decimates by 64 and 1 by 256. A change clears the filter
    * - din
      - input
      - DOUT, taken at the rising edge of clk
@@ -160,8 +160,13 @@ from its layout and the other blocks as schematics with estimated wire loads,
 extracted" compares the two, "flow" is the decimator after the OpenROAD flow
 and "RTL" its testbench in Icarus. Rows with samples run at tt with fixed
 mismatch seeds. Every figure comes from one ``signoff run
-signoff/tahra.toml`` of the design as committed (design notes, section 6),
-and the figures that miss their limits are listed in section 13.
+signoff/tahra.toml``, the one inside the CI run of the design as committed
+(design notes, section 6),
+and the figures that miss their limits are listed in section 13. A row with a
+run that gave no figure is recorded with none at any corner: startup_precise
+settled in 11 clocks at tt and 12 at ss_cold in that run (its run logs) and
+never within 100 clocks at ff_hot. Figures of no corner, such as the drawn
+ring amplifier's area, are shown under tt.
 
 .. include:: datasheet_rows.rst
 
@@ -203,7 +208,7 @@ next table as the largest error of the sinc3 reading and of the mean over
 At ff_hot in precise mode the model's error is mostly a gain error, from
 +0.17 %FS at -0.8 FS to -0.11 %FS at +0.8 FS. It goes with the first
 integrator's fitted leak of 1.6e-3 per clock there, the largest of the six
-fits; no run has separated the two.
+fits. No run has separated the two.
 
 7. Dynamic Performance
 ======================
@@ -211,7 +216,7 @@ fits; no run has separated the two.
 SNDR is a loop model figure, since a transistor record long enough for it
 cannot run in ngspice. The tone is at -6 dBFS in bin 73 of 65,536 clocks in
 fast mode and bin 19 in precise mode (scaled with the record length), so that
-HD3 and HD5 fall in band; the record's mean is removed, a Hann window
+HD3 and HD5 fall in band. The record's mean is removed, a Hann window is
 applied, three bins each side of the tone are signal and bins 3 to the band
 edge are noise. The next table gives the SNDR and each noise line's in-band
 power below the tone. Every noise line is an estimate from .noise at the
@@ -271,8 +276,8 @@ silent in transient.
      - 111.50 dB
      - 102.80 dB
 
-A second seed moves the SNDR by 0.12 dB or less in fast mode and 0.05 dB or
-less in precise mode. The next figure shows the model's output spectrum at tt
+A second seed moved the SNDR by 0.13 dB or less in fast mode and 0.05 dB or
+less in precise mode (design notes, section 14). The next figure shows the model's output spectrum at tt
 in both modes (``make model-records``).
 
 .. image:: model_spectrum.png
@@ -336,7 +341,7 @@ steps the integrator by 0.4 V of both signs with real clocks and its real
 load and reads the output's peak-to-peak over the last 2 ns of each
 integrating phase, and by the loop-gain benches on the schematic. The next
 table gives the loop-gain figures in fast mode (``make loopgain``, design
-notes section 3.6); the settle and tail rows are in section 5.
+notes section 3.6). The settle and tail rows are in section 5.
 
 .. list-table::
    :header-rows: 1
@@ -357,7 +362,7 @@ notes section 3.6); the settle and tail rows are in section 5.
 Start-up is counted from the start of a 2 us supply ramp from 0 V with the
 clock running, until both integrators stay within 50 mV of VCM in common mode
 and 0.7 V differentially. The ramp itself takes 40 clocks in fast mode and 10
-in precise mode; the startup rows are in section 5. The next figure shows the
+in precise mode. The startup rows are in section 5. The next figure shows the
 first integrator's settling from the extracted ring amplifier at the three
 corners, fast mode, for one step of each sign after the warm-up phases
 (settle_int1, ``signoff sim signoff/tahra.toml settle_int1 --corner
@@ -431,7 +436,7 @@ The figures below miss their limits and stay on the open list
    * - settle_int1
      - 1.45 mV at ss_cold and 0.43 mV at ff_hot against 0.4 mV (extracted)
      - At ss_cold the string's enable switches clip the third stage's drive and
-       the loop slews and rings late into its phase; at ff_hot the step of the
+       the loop slews and rings late into its phase. At ff_hot the step of the
        ph2e edge, which follows the DAC state, stays in the window (notes 4.1,
        fifteen attempts)
    * - int2_stable_fast

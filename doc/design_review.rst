@@ -312,10 +312,13 @@ otherwise.
      - The whole-modulator benches run at reltol 1.5e-3 and trtol 10. The
        first moved the dc readings at tt by 0.009 %FS or less against 1e-3
        (2e-3 moved them by 0.034 %FS and was not taken), and the second saved
-       a quarter of a precise-mode dc run for a shift of 0.021 %FS. A whole
-       ``.ci/run`` of the committed design took 3.08 core-hours of CPU time
-       and 1,728 s of wall time on eight cores, about 92 minutes of CPU on
-       two (design notes, section 6).
+       a quarter of a precise-mode dc run for a shift of 0.021 %FS. With
+       the loop model, the agreement runs and the flow, a whole ``.ci/run``
+       took 5.85 core-hours of CPU time and 3,152 s of wall time on eight
+       cores. Eight simulations side by side each take about 1.5 times the
+       CPU time of two, so two cores would need about 117 minutes, an
+       estimate that no two-core run has checked (design notes, section 6,
+       and the open list's ci_cpu_time).
      - the recorded CPU time of a whole ``.ci/run``
    * - B1
      - At -40 C with a 1.98 V supply the second stage runs in triode with
@@ -381,6 +384,6 @@ otherwise.
      - moderate
      - The whole-modulator benches run at reltol 1.5e-3 and trtol 10, and the
        CPU time of a whole ``.ci/run`` is recorded beside its wall time
-       (design notes, section 6). The model, agreement and flow are not built
-       yet.
+       (design notes, section 6). With the model, agreement and flow built,
+       the CI run is over the 3 core-hours and stays on the open list.
      - the recorded CPU time of ``.ci/run``

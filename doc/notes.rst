@@ -780,6 +780,17 @@ ripple 3,839 s, agreement 2,163 s, model 2,098 s, fullscale 979 s, startup
 power 174 s. The model bench has since dropped its second seed, which the
 model records still run, and the planted model fault runs at tt alone.
 
+The CI run of the design as committed (``.ci/run`` in a fresh clone with an
+empty HOME, alone on the machine's eight cores: tests, layout, ``signoff
+run`` on both configurations with every fault) took 3,152 s of wall time and
+21,045 s of CPU time (user plus system), 5.85 core-hours, and ended with
+SIGNOFF OPEN on both configurations. Its values.csv equals that of the whole
+run above figure for figure, with sndr_fast_typical added. This is well over
+the plan's 3 core-hours, and at the CPU time measured here two cores would
+take 175 minutes, over the 120 allowed. The contention measured below makes
+that an upper bound, and suggests about 117 minutes on two cores, but no run
+on two cores has been made, so the CI time stays on the open list.
+
 CPU time on this machine also depends on how many simulations share it. A
 64-clock dc run at tt in fast mode took 25.6 s of user time alone, 24.4 and
 24.6 s with two copies side by side, and 34.6 to 41.4 s (38.9 s on average)
@@ -1242,7 +1253,7 @@ amplifier extracted (scripts/characterise.py). The decks are in benches/model.
   top-plate switches open. Each integrator's gain, DAC step, leak, offset,
   dead zone and settling term come from a linear least-squares fit. Every
   first step has the sign of -v, so the first dead zone cannot be told from
-  the DAC step and is carried by it; the second is fitted where enough steps
+  the DAC step and is carried by it. The second is fitted where enough steps
   go against its DAC, and carried by the DAC in the same way otherwise.
 - cmp_trip: the comparator with its real clock and a slow differential ramp
   up and down across zero, 50 uV per decision, read for its offset and
@@ -1257,12 +1268,12 @@ amplifier extracted (scripts/characterise.py). The decks are in benches/model.
 - ktc: .noise of each sampling network (switch and capacitor) integrated over
   frequency, for the sampling and the transfer phase.
 
-The steps deck runs at reltol 3e-4 and took 61 to 69 s of CPU; against
+The steps deck runs at reltol 3e-4 and took 61 to 69 s of CPU. Against
 reltol 1e-4 its first integrator's modelled steps moved by at most 1.2e-5 FS
 and its second's by 4.8e-4 FS, inside that integrator's own fit residual.
 The first integrator fits to 6e-6 to 2e-5 FS rms, except at ss_cold in fast
 mode (1.8e-4 FS), where its late ringing is the settle_int1 miss. The second
-integrator fits to 1.5e-4 to 2.9e-3 FS rms; its output still creeps by about
+integrator fits to 1.5e-4 to 2.9e-3 FS rms. Its output still creeps by about
 0.25 mV/ns when its phase ends, by an amount that depends on history, and no
 static term tried (cubic and absolute step, previous step, y2 squared, y2
 times the step, comparator kickback) removed it. Its error enters the loop
@@ -1277,17 +1288,19 @@ each side of the tone as signal, bins 3 to the band edge as noise) in
 scripts/spectrum.py, on 1,048,576 clocks in fast mode and 4,194,304 in
 precise mode, which keeps 8,192 bins in band. At the estimated noise, eight
 seeds scattered by 0.075 and 0.073 dB rms (largest pair 0.20 and 0.23 dB),
-against 0.37 and 0.24 dB rms at 65,536 clocks. The bench prints a second
-seed's figure at every corner. With ideal parameters the model gives
+against 0.37 and 0.24 dB rms at 65,536 clocks. In the whole run of section
+6 the model bench also ran a second seed at every corner, which moved the
+SNDR by 0.13 dB or less. The bench now runs one seed to save CI time, and
+``make model-records`` runs both. With ideal parameters the model gives
 69.59 dB in fast mode on 65,536 clocks, as the plan, and 99.86 dB in precise
-mode, 1.06 dB above the plan's 98.8 dB; its bits equal scripts/ideal_loop.py
+mode, 1.06 dB above the plan's 98.8 dB. Its bits equal scripts/ideal_loop.py
 bit for bit, and the precise figure moves by about 1 dB with the tone's
 starting phase.
 
 Each noise line below the tone comes from its source's variance and its
 transfer to the input over the measurement's own bins (white at the input for
 Cs1 and the first amplifier, first-order shaped through the first integrator
-for Cs2 and the second amplifier); a run with one source alone agreed within
+for Cs2 and the second amplifier), and a run with one source alone agreed within
 0.5 dB. The quantisation line is a noiseless run. The next table gives the
 model bench's figures from the whole ``signoff run signoff/tahra.toml`` of
 section 6. The noise lines are estimates from .noise.
@@ -1386,7 +1399,7 @@ leak of 1.6e-3 per clock, the largest of the six. A first run of these records
 from benches/characterise.toml, which has no solver settings of its own, fitted
 at the simulator's default tolerances and gave SNDR figures up to 0.2 dB apart
 from the model bench's, with the second integrator's settle term at -0.0098
-against -0.0017 at tt; the records now run from benches/records.toml, which
+against -0.0017 at tt. The records now run from benches/records.toml, which
 includes the sign-off configuration.
 
 15. Model against transistors
@@ -1397,7 +1410,7 @@ runs the whole modulator in the fullscale bench's deck at +0.25 and -0.5 FS,
 256 clocks each after 8 at zero. Both bitstreams are read by
 scripts/readout.py through rtl/sinc3.sv at ratio 64, and the model runs
 noiseless, since the transistors' devices are silent in transient. The model
-takes the same input sequence; DOUT at the rising edge of clock m carries the
+takes the same input sequence. DOUT at the rising edge of clock m carries the
 decision of clock m - 1, which is the model's bit m - 2, and with that
 alignment the first 13 bits of the +0.25 FS segment at tt agree bit for bit
 before the two chaotic bitstreams part. The readings are compared without
@@ -1531,7 +1544,7 @@ timing repair adds 48. Among them are delay cells on RST_N and RATIO, because
 their hold budgets count from the clock port while their registers see about
 1.3 ns of tree latency at the slow corner. A KLayout DRC of 6_final.gds with
 the platform's deck, run once outside the bench, found no violation. The
-fast-corner hold margin of 0.134 ns rests on the nominal extraction; the
+fast-corner hold margin of 0.134 ns rests on the nominal extraction, since the
 flow has no minimum-RC view here.
 
 Three runs of the bench took 5 min 49 s to 6 min 32 s and 563 to 635 s of

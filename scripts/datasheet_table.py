@@ -14,7 +14,7 @@ CONFIG  = ROOT / "signoff" / "tahra.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 SOURCES = {"model": "model", "agreement": "model and extracted",
-           "sinc3_flow": "flow", "sinc3_bench": "RTL"}
+           "sinc3_flow": "flow", "sinc3_bench": "RTL", "ringamp": "layout"}
 
 
 class TableError(Exception):
@@ -72,7 +72,10 @@ def source(row):
 
 
 def corner_of(where):
-    return where.split()[0] if where else ""
+    """The corner a value was taken at; a figure of no corner, such as a drawn
+    cell's area, is shown under the typical one."""
+    first = where.split()[0] if where else ""
+    return first if first in CORNERS else CORNERS[0]
 
 
 def table(rows, values):
@@ -132,12 +135,13 @@ def render(lines, run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet table of every row and corner.")
-    parser.add_argument("values", help="values.csv of a signoff run")
+    parser.add_argument("values", nargs="+", help="values.csv of signoff runs, read together")
     parser.add_argument("--run", required=True, help="the run that made the values, in words")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        lines = table(rows_of(CONFIG), read_values(args.values))
+        lines = table(rows_of(CONFIG), [value for path in args.values
+                                        for value in read_values(path)])
     except (TableError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

@@ -49,6 +49,12 @@ class Table(unittest.TestCase):
         self.assertEqual(lines[0][4][0], (-1.0, 1.5))
         self.assertIn("-1.00 to 1.50", sheet.render(lines, "run x"))
 
+    def test_figure_of_no_corner_shows_under_tt(self):
+        area = {"name": "area_ringamp", "figure": "ringamp.area_um2"}
+        lines = sheet.table([area], [("area_ringamp", "the bounding box of ringamp", 4222.8)])
+        self.assertEqual(lines[0][4], [4222.8, None, None])
+        self.assertEqual(lines[0][3], "layout")
+
     def test_row_without_values_is_blank(self):
         lines = sheet.table([{"name": "none", "figure": "x.y", "max": 1}],
                             sheet.read_values(CASES / "values.csv"))

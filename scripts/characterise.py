@@ -18,6 +18,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import ideal_loop # noqa: E402
+import model      # noqa: E402
 import waveforms  # noqa: E402
 
 DECKS   = ROOT / "benches" / "model"
@@ -26,20 +28,14 @@ RINGAMP = ROOT / "cells" / "ringamp.spice"
 FULL_SCALE_V = 0.9
 PARAMS_FILE  = "model.params"
 
-PARAM_NAMES = (
-    "int1_gain", "int1_dac_pos", "int1_dac_neg", "int1_leak", "int1_offset",
-    "int1_deadzone", "int1_settle",
-    "int2_gain", "int2_dac_pos", "int2_dac_neg", "int2_leak", "int2_offset",
-    "int2_deadzone", "int2_settle",
-    "cmp_offset", "cmp_hysteresis",
-    "noise_cs1", "noise_cs2", "noise_amp1", "noise_amp2",
-)
+# the parameter file's names, as the loop model reads them
+PARAM_NAMES = model.NAMES
 ESTIMATES = ("noise_cs1", "noise_cs2", "noise_amp1", "noise_amp2")
 
 # ideal coefficients: Cs1/Ci1, Cs2/Ci2 and Cd2/Ci2
-K1 = 0.25
-K2 = 0.5
-D2 = 0.125
+K1 = ideal_loop.K1
+K2 = ideal_loop.K2
+D2 = ideal_loop.K2 * ideal_loop.A2
 
 # ==============================================================================
 # Stimulus
@@ -559,31 +555,6 @@ def write_params(path, params, notes=()):
             lines.append(f"# {name} is an estimate from .noise")
         lines.append(f"{name:{width}s} = {value:.7g}")
     Path(path).write_text("\n".join(lines) + "\n")
-
-
-def read_params(path):
-    """Parameters of a file written as the loop model reads it."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no such file")
-    params = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        name, equals, value = (part.strip() for part in text.partition("="))
-        if not equals or name not in PARAM_NAMES:
-            raise CharacteriseError(f"{path}:{number}: unknown line {line.strip()!r}")
-        if name in params:
-            raise CharacteriseError(f"{path}:{number}: {name} given twice")
-        try:
-            params[name] = float(value)
-        except ValueError:
-            raise CharacteriseError(f"{path}:{number}: cannot parse {value!r}") from None
-    missing = [name for name in PARAM_NAMES if name not in params]
-    if missing:
-        raise CharacteriseError(f"{path}: missing {' '.join(missing)}")
-    return params
 
 
 # ------------------------------------------------------------------------------

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import characterise  # noqa: E402
+import model  # noqa: E402
 from characterise import CharacteriseError  # noqa: E402
 
 SCRIPT = ROOT / "scripts" / "characterise.py"
@@ -383,25 +384,20 @@ class InputTest(unittest.TestCase):
                 characterise.fill(template, {"HEADER": "h"})
 
     def test_params_round_trip(self):
+        # the loop model's own strict reader takes what the fit writes
         params = {name: 0.001 * (k + 1) for k, name in enumerate(characterise.PARAM_NAMES)}
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "model.params"
             characterise.write_params(path, params, ["test"])
-            for name, value in characterise.read_params(path).items():
+            for name, value in model.read_params(path).items():
                 self.assertAlmostEqual(value, params[name], delta=1e-9 * abs(params[name]))
             text = path.read_text()
             for name in characterise.ESTIMATES:
                 self.assertIn(f"# {name} is an estimate", text)
 
-            path.write_text(text + "int1_gain = 0.25\n")
-            with self.assertRaisesRegex(CharacteriseError, "twice"):
-                characterise.read_params(path)
-            path.write_text(text + "int3_gain = 0.25\n")
-            with self.assertRaisesRegex(CharacteriseError, "unknown"):
-                characterise.read_params(path)
             path.write_text(text.replace("noise_amp2", "# noise_amp2"))
-            with self.assertRaisesRegex(CharacteriseError, "missing noise_amp2"):
-                characterise.read_params(path)
+            with self.assertRaisesRegex(model.ModelError, "noise_amp2"):
+                model.read_params(path)
 
     def test_command_without_signoff_fails(self):
         environment = {name: value for name, value in os.environ.items()

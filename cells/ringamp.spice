@@ -30,7 +30,7 @@ XCcpn inn   cpn  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCcnp inp   cnp  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCcnn inp   cnn  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XMspp cpp   en   outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, their charge lands on the outputs
-XMqpp cpp   enb  outp vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1  ps=3.1  $ three times the minimum, for ss_cold (doc/notes.rst section 4.1)
+XMqpp cpp   enb  outp vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1  ps=3.1  $ three times the minimum, for ss_cold (design notes, section 4.1)
 XMspn cpn   en   outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMqpn cpn   enb  outn vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1  ps=3.1 
 XMsnp cnp   en   outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

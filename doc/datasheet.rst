@@ -341,7 +341,9 @@ steps the integrator by 0.4 V of both signs with real clocks and its real
 load and reads the output's peak-to-peak over the last 2 ns of each
 integrating phase, and by the loop-gain benches on the schematic. The next
 table gives the loop-gain figures in fast mode (``make loopgain``, design
-notes section 3.6). The settle and tail rows are in section 5.
+notes section 3.6). The first integrator's bench steps its output between 0
+and +0.4 V differential, and the settling row is missed at tt for steps
+centred on zero. The settle and tail rows are in section 5.
 
 .. list-table::
    :header-rows: 1
@@ -434,11 +436,12 @@ The figures below miss their limits and stay on the open list
      - Figure against limit
      - Cause
    * - settle_int1
-     - 1.45 mV at ss_cold and 0.43 mV at ff_hot against 0.4 mV (extracted)
+     - 1.45 mV at ss_cold and 0.43 mV at ff_hot against 0.4 mV, and at tt
+       for steps centred on zero (extracted)
      - At ss_cold the string's enable switches clip the third stage's drive and
-       the loop slews and rings late into its phase. At ff_hot the step of the
-       ph2e edge, which follows the DAC state, stays in the window (notes 4.1,
-       fifteen attempts)
+       the loop slews and rings late into its phase. At tt and ff_hot the
+       step of the ph2e edge, which follows the DAC state and grows with the
+       output level, stays in the window (notes 4.1, fifteen attempts)
    * - int2_stable_fast
      - 1.58 mV at ss_cold against 1 mV (extracted)
      - The second loop rings across its dead zone at ss_cold (notes 4.3)

@@ -237,10 +237,12 @@ otherwise.
      - The redesigned chain gives a 48 MHz crossover with 80 deg at tt, and
        the Cs2 top-plate reset switch was made small, whose charge had kicked
        y1 at the end of the phase. settle_int1 at tt is 0.31 mV on the
-       extracted cell, against 0.4 mV, most of it the step that the ph2e
-       edge makes.
-     - settle_int1 at tt (met; the row stays open for ss_cold and ff_hot,
-       with the attempts in the design notes, section 4.1)
+       extracted cell for steps between 0 and +0.4 V, against 0.4 mV, most of
+       it the step that the ph2e edge makes, which grows with the output
+       level.
+     - settle_int1 at tt (0.31 mV for the bench's steps between 0 and
+       +0.4 V, missed for steps centred on zero; the row stays open, with the
+       attempts in the design notes, section 4.1)
    * - C4
      - At ss_cold MODE changed the idle current by 4 % (0.175 and 0.169 uA),
        and the dead zone moved with the supply.

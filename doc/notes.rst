@@ -349,8 +349,10 @@ current, so the first integrator's tail at ss_cold is a one-sided creep
 --------------------
 
 The settle_int1 row (0.4 mV from 20 ns to the end of the phase, on the
-extracted ring amplifier) is met at tt and missed at ss_cold and ff_hot. The
-integrating phase, from the rise to the fall of ph2e, lasts 23.0 ns at
+extracted ring amplifier) is missed at every corner. The settle_int1 bench
+steps y1 between 0 and +0.4 V differential and reads 0.31 mV at tt, but
+steps centred on zero miss the row at tt too (see the last note of this
+section). The integrating phase, from the rise to the fall of ph2e, lasts 23.0 ns at
 ss_cold, 23.7 ns at tt and 24.0 ns at ff_hot, so the row reads the last 3 to
 4 ns of it.
 
@@ -528,6 +530,19 @@ regulated against a replica third stage for that. What is left at ff_hot,
 and most of the 0.31 mV at tt, is the ph2e step, which most likely needs
 the two sides of Cs1 to take equal shares of the edge's charge whatever the
 DAC state.
+
+The bench's own output levels hid the miss at tt. Its clocks alternate
+between +0.78 FS with v = -1 and -0.78 FS with v = +1, so y1 starts at 0 and
+steps between 0 and +0.4 V differential, and the 0.31 mV that it reads at tt
+holds for that range alone. Scratch copies of the settle_int1 deck at tt,
+fast mode, on the extracted cell, with nothing changed but the initial y1,
+read 0.495 mV for steps between -0.2 and +0.2 V (0.506 mV at a 12.5 ps step
+limit) and 0.658 mV for steps between -0.4 and 0 V, while the committed deck
+reads 0.310, 0.311 and 0.315 mV at step limits of 0.2 ns, 25 ps and 12.5 ps.
+The largest error sits at the very end of the phase, as ph2e falls, and grows
+with the output level, which fits the ph2e step above. Steps centred on zero
+are the modulator's normal case, so the row is taken as missed at tt, and
+the documents state the bench's range beside its tt figure.
 
 4.2 First integrator's common mode at ff_hot
 --------------------------------------------

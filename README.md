@@ -24,7 +24,7 @@ into readings.
 
 ## Results
 
-The datasheet is doc/datasheet.rst. The next table lists the main figures at
+The datasheet sits in the doc folder. The next table lists the main figures at
 the three corners, all from one `signoff run signoff/tahra.toml` of the
 committed design. Figures marked E come from ngspice with the ring amplifier
 extracted from its layout and the other blocks as schematics (kit devices
@@ -33,7 +33,7 @@ loop model fitted to block simulations at the same corner, and figures marked
 S from the schematic alone, from `make op` and `make loopgain`. Where a cell
 holds two figures they are fast and precise mode. Figures in bold miss their
 limit and are on the open list in `signoff/pending`, with their causes in
-doc/notes.rst.
+the design notes.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ doc/notes.rst.
 | Ripple shift, later edges and mismatch, worst (E) | 0.25 %FS | 0.018 | | |
 | Readings at ±0.75 FS, no offset removed (E) | 0.5 %FS | 0.035 | 0.117 | 0.036 |
 | Sine words against the input (E) | 0.5 %FS | 0.037 | | |
-| First integrator settling error (E) | 0.4 mV | 0.31 | **1.45** | **0.43** |
+| First integrator settling error (E) | 0.4 mV | **0.31** | **1.45** | **0.43** |
 | First integrator tail, peak-to-peak (E) | 1 mV | 0.39 / 0.39 | 0.78 / 0.33 | 0.54 / 0.55 |
 | First integrator common mode (E) | 50 mV | 26.3 / 32.0 | 4.2 / 6.5 | **66.1** / **107.0** |
 | Second integrator tail, peak-to-peak (E) | 1 mV | 0.70 / 0.083 | **1.58** / 0.37 | 0.20 / 0.041 |
@@ -61,7 +61,9 @@ doc/notes.rst.
 | Decimator after the flow: routing violations, slack slow / fast | 0, 0 ns | 0, 0.379 / 0.134 ns | | |
 | Decimator core area (flow) | | 33,616 um² | | |
 
-The loop rows are in fast mode (design notes, section 3.6). The ring
+The first integrator's settling error at tt, 0.31 mV, is for the settle
+bench's steps between 0 and +0.4 V, and the row is missed at tt for steps
+centred on zero. The loop rows are in fast mode (design notes, section 3.6). The ring
 amplifier's area comes from `signoff run signoff/ringamp.toml` and the
 decimator's from its flow (design notes, section 16). The noise in the SNDR
 figures is an estimate from .noise (design notes, section 14).

@@ -47,7 +47,17 @@ Xdut   INP INN VREFP VREFN VCM CLK MODE DOUT VDD 0 tahra
 .ic v(xdut.y1p)={vcm} v(xdut.y1n)={vcm} v(xdut.y2p)={vcm} v(xdut.y2n)={vcm}
 .ic v(xdut.v)=0 v(xdut.vb)={vdd} v(xdut.xlat.q)=0 v(xdut.xlat.qb)={vdd}
 
-.tran {tclk/20} {tstop}
+* ==============================================================================
+* Solver
+* ==============================================================================
+* The simulator's default tolerances and a 0.2 ns fast-mode step. At the low
+* supply the first integrator still creeps late in its phase, and coarser
+* settings bias the readings there. The readings at tt need the same step to
+* stay within 0.02 %FS of those at half of it (design notes, section 6).
+.options reltol=1e-3 trtol=7
+.param tstep = {mode > 0.5 ? tclk/20 : 0.2n}
+
+.tran {tstep} {tstop}
 
 .control
 save v(clk) v(dout) v(xdut.ph1e) v(inp_s) v(inn_s) v(mark)

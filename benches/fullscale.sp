@@ -45,7 +45,17 @@ Xdut   INP INN VREFP VREFN VCM CLK MODE DOUT VDD 0 tahra
 .ic v(xdut.y1p)={vcm} v(xdut.y1n)={vcm} v(xdut.y2p)={vcm} v(xdut.y2n)={vcm}
 .ic v(xdut.v)=0 v(xdut.vb)={vdd} v(xdut.xlat.q)=0 v(xdut.xlat.qb)={vdd}
 
-.tran {tclk/20} {tstop}
+* ==============================================================================
+* Solver
+* ==============================================================================
+* The simulator's default tolerances. At the low supply the first integrator
+* still creeps late in its fast-mode phase, and a step above 0.2 ns biases the
+* readings there, so the step is held to 0.2 ns below 1.7 V and to 0.8 ns
+* above it (design notes, section 6).
+.options reltol=1e-3 trtol=7
+.param tstep = {mode > 0.5 ? tclk/20 : (vdd < 1.7 ? 0.2n : 0.8n)}
+
+.tran {tstep} {tstop}
 
 .csparam ta = {ta}
 

@@ -38,6 +38,17 @@
 .csparam edge  = {edge}
 
 * ==============================================================================
+* Solver
+* ==============================================================================
+* The simulator's default tolerances. At the low supply the first integrator
+* still creeps late in its fast-mode phase, and a step above 0.2 ns biases the
+* readings there, so the step is held to 0.2 ns below 1.7 V and to 0.8 ns
+* above it (design notes, section 6).
+.options reltol=1e-3 trtol=7
+.param tstep = {mode > 0.5 ? tclk/20 : (vdd < 1.7 ? 0.2n : 0.8n)}
+.csparam tstep = {tstep}
+
+* ==============================================================================
 * Supply and inputs
 * ==============================================================================
 * The ripple is 100 mVpp about the nominal supply, with 2 ns edges, 1.25 MHz.
@@ -86,8 +97,7 @@ reset
 
 * main run
 save v(clk) v(dout) v(xdut.ph1e) v(inp_s) v(inn_s) v(mark) v(vdd)
-let tmax = tclk/20
-tran $&tmax $&tstop
+tran $&tstep $&tstop
 let ph1e = v(xdut.ph1e)
 let uin  = v(inp_s) - v(inn_s)
 set wr_singlescale

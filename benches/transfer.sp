@@ -95,7 +95,17 @@ Xdut   INP INN VREFP VREFN VCM CLK MODE DOUT VDD 0 tahra
 * the sign-off configuration's solver settings, so that each reading is made
 * as the dc bench makes it
 .options klu bypass=1 reltol=1.5e-3 trtol=10
-.tran {tclk/20} {tstop}
+* ==============================================================================
+* Solver
+* ==============================================================================
+* The simulator's default tolerances and a 0.2 ns fast-mode step. At the low
+* supply the first integrator still creeps late in its phase, and coarser
+* settings bias the readings there. The readings at tt need the same step to
+* stay within 0.02 %FS of those at half of it (design notes, section 6).
+.options reltol=1e-3 trtol=7
+.param tstep = {mode > 0.5 ? tclk/20 : 0.2n}
+
+.tran {tstep} {tstop}
 
 .control
 save v(clk) v(dout) v(xdut.ph1e) v(inp_s) v(inn_s) v(mark)

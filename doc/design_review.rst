@@ -384,8 +384,15 @@ otherwise.
        the loop model, the agreement runs and the flow are added, and a
        precise-mode clock costs about 1.4 times a fast one.
      - moderate
-     - The whole-modulator benches run at reltol 1.5e-3 and trtol 10, and the
-       CPU time of a whole ``.ci/run`` is recorded beside its wall time
-       (design notes, section 6). With the model, agreement and flow built,
-       the CI run is over the 3 core-hours and stays on the open list.
+     - The power and start-up benches run at reltol 1.5e-3 and trtol 10, the
+       readouts at the step their accuracy needs (E1), and the CPU time of a
+       whole ``.ci/run`` is recorded beside its wall time on all cores and on
+       two (design notes, section 6). It is over budget and on the open list.
      - the recorded CPU time of ``.ci/run``
+   * - E1
+     - ripple_neg at ss_cold passed only at loose solver settings. Converged,
+       it reads 0.266 %FS against 0.25 %FS.
+     - moderate
+     - Default tolerances and a 0.2 ns step at ss_cold. Four circuit fixes
+       failed (notes 4.4).
+     - ripple_neg at ss_cold (open list)

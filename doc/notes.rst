@@ -636,6 +636,82 @@ and 0.20 mV at ff_hot, and CL2 of 1.0, 1.5 and 1.8 pF gives 6.84, 0.48 and
 both integrators, so a change aimed at the second loop reaches the first. The
 row stays on the open list with the committed figure of section 7.
 
+4.4 Supply ripple at ss_cold
+----------------------------
+
+ripple_neg at ss_cold reads 0.266 %FS against its 0.25 %FS limit. The ripple
+bench once read 0.199 %FS there, at the sign-off configuration's reltol of
+1.5e-3, trtol of 10 and a step limit of tclk/20. At the simulator's default
+tolerances the same deck reads 0.228, 0.243, 0.266 and 0.274 %FS at step
+limits of 0.8, 0.4, 0.2 and 0.1 ns, so the earlier pass was an artefact of
+the solver settings, and the benches read through sinc3 now run with the
+settings of section 6.
+
+The shift is a gain loss of about 0.6 %. Under ripple the +0.25 FS reading
+falls and the -0.5 FS reading rises. At ss_cold the first integrator leaves
+part of each charge transfer undone when ph2e falls, by an amount that
+depends little on the step, so it acts as a DC error of the sign of the
+larger step, and it grows steeply as the supply falls. A scratch copy of the
+settle_int1 deck with the first integrator's internal nodes saved reads
+3.94 mV at 1.57 V, 1.45 mV at 1.62 V and 0.74 mV at 1.67 V (``signoff sim``
+at ss_cold with ``--at vdd``, extracted cell). At 1.57 V the pull-down half
+is the slow one. The enable NMOS at the bottom of the string holds bn near
+0.9 V, about 0.18 V above the third-stage NMOS's threshold, so a half pulls
+its output down with 20 to 35 uA against about 100 uA when it pulls up. The
+third-stage idle current is not the cause. At ss_cold it rises as the supply
+falls, from 0.041 uA at 1.67 V to 0.068 uA at 1.57 V (``make op`` settings,
+schematic).
+
+The next table lists the attempts, each in fast mode at ss_cold. Figures
+marked D come from a drawn and extracted cell through ``signoff sim``, E from
+the committed cell's extracted netlist with the devices edited in a copy of
+the generated deck, and S from the schematic. The settle figures are the
+settle_int1 error at 1.57 and 1.62 V. The ripple figures come from a scratch
+configuration without KLU and device bypass, in which the committed cell
+reads 0.171 and 0.246 %FS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Settle error, 1.57 / 1.62 V
+     - Other figures
+   * - 1
+     - bottom string enable as a transmission gate, PMOS 1/0.35 um (S)
+     - 24.7 / 85.2 mV
+     - the first loop rings at ss_cold
+   * - 2
+     - third-stage NMOS 2.25 and 3 um (D), 2.25 um with the fast string's end
+       segments at 8 um, and 3 um with them at 9 and 10 um (D)
+     - 3.41 / 2.38, 3.99 / 5.16, 3.38 / 1.33, 4.07 / 1.96, 4.15 / 0.88 mV
+     - tails at 1.62 V of 2.36, 4.74, 1.33, 1.72 and 0.68 mV; with the 10 um
+       segments the first integrator's common mode at ff_hot is 75.4 mV
+   * - 3
+     - bottom enable NMOS 3 um against 1 um (D), 1.2 um (E), and 3 um with its
+       string segment at 9.3 um (E)
+     - 3.91 / 5.44, 6.00 / 0.56, not run / 4.34 mV
+     - ripple 0.051 / 0.076, 0.204 / 0.280 and 0.032 / 0.082 %FS; with 3 um
+       the second integrator's tail at tt reads 5.12 mV and its common mode
+       73.2 mV, against 0.70 and 13.5 mV
+   * - 4
+     - Cs1 and Ci1 scaled together by 0.9 and 0.85, k1 kept (E)
+     - 1.83 / 0.67, 1.35 / 1.37 mV
+     - ripple 0.189 / 0.281 and 0.236 / 0.290 %FS
+
+Only a faster pull-down moves the ripple figure, and every pull-down fast
+enough to do so makes the first loop ring at 1.62 V and drives the shared
+cell's second loop into a limit cycle. The settle error at 1.57 V does not
+predict the ripple figure (attempt 4 halves it and the ripple shift grows),
+so the ripple bench itself judges each candidate. The row stays on the open
+list. The next step is a pull-down aid that acts only while a half slews and
+leaves the small-signal loop alone, or the regulated string of section 3.3.
+
+The figure is known to about 0.015 %FS. The same case at 0.2 ns reads
+0.251 and 0.259 %FS with reltol moved by 2 % either way, 0.265 %FS without
+device bypass, and 0.246 %FS with the default sparse solver and no bypass,
+because any change of the solver moves the chaotic bitstream.
+
 5. Noise estimate
 =================
 
@@ -716,7 +792,9 @@ accepted time points and five Newton iterations each. On a 64-clock run at tt
 in fast mode with a step limit of tclk/20, the default sparse solver took
 57 s, KLU 39 s, and KLU with device bypass 31 s, with the same time points and
 iterations. The sign-off configuration sets ``klu bypass=1`` for every
-simulation, a reltol of 1.5e-3 and a trtol of 10. A reading rests on a
+simulation, a reltol of 1.5e-3 and a trtol of 10, which the power and startup
+benches use. The benches read through sinc3 and the settle benches set their
+own, as described below. A reading rests on a
 chaotic bitstream, so any setting moves the bits, and each setting is judged
 on the readings through sinc3, whose own quantisation is about 0.04 %FS.
 Against reltol 1e-3, the dc bench's readings at tt moved by at most
@@ -756,7 +834,82 @@ signoff/tahra.toml startup --corner tt``, in scratch copies of the deck). A
 dc run at tt in fast mode with the same 0.5 ns limit read 0.025 and
 0.063 %FS, against 0.038 and 0.057 %FS with tclk/20 (both at trtol 7), a shift
 within the sinc3 quantisation of about 0.04 %FS, for 1.6 times the time points,
-so the readout benches keep tclk/20.
+so the readout benches then kept tclk/20.
+
+Those settings bias the fast-mode readings at ss_cold, where the first
+integrator still creeps late in its phase (section 4.4). The benches read
+through sinc3 (dc, fullscale, ripple, sine and the transfer target) now run
+at the simulator's default reltol of 1e-3 and trtol of 7. In fast mode the
+dc bench holds its step to 0.2 ns at every corner, and the fullscale, ripple
+and sine benches hold it to 0.2 ns below 1.7 V and 0.8 ns above. Precise mode
+keeps tclk/20. Each choice was tested by halving the step at the bench's worst
+corner, and at tt for the rows that run only there, and a choice stands where
+no reading moves by 0.02 %FS or more. The next table gives the readings of
+these tests, from ``signoff sim signoff/tahra.toml BENCH --corner C`` on
+scratch copies of the decks with the step and tolerances as parameters, on
+the committed design with its extracted ring amplifier. Where a row lists
+several figures they are the bench's readings in the order of its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, mode
+     - Step limits
+     - Readings (%FS)
+   * - ripple, ss_cold, fast
+     - 0.8, 0.4, 0.2, 0.1 ns
+     - 0.138 / 0.228, 0.130 / 0.243, 0.165 / 0.266, 0.168 / 0.274
+   * - ripple, tt and ff_hot, fast
+     - 0.8, 0.4 ns
+     - tt 0.002 / 0.008, 0.011 / 0.014; ff_hot 0.005 / 0.007, 0.009 / 0.007
+   * - ripple edges 1 and 2, tt
+     - 0.8, 0.4 ns
+     - 0.047 / 0.005 and 0.005 / 0.011, 0.037 / 0.016 and 0.014 / 0.016
+   * - ripple, two mismatch samples, tt
+     - 0.8, 0.4 ns
+     - largest change 0.015
+   * - dc, ss_cold, fast
+     - 0.8, 0.4, 0.2, 0.1 ns
+     - 0.090 / 0.122, 0.063 / 0.137, 0.063 / 0.140, 0.059 / 0.140
+   * - dc, tt and four mismatch samples, fast
+     - 0.8, 0.4, 0.2, 0.1 ns
+     - largest change 0.025 (0.8 to 0.4 ns), 0.027 (0.4 to 0.2 ns),
+       0.017 (0.2 to 0.1 ns)
+   * - dc, ss_cold, precise
+     - 20, 10, 5, 2.5 ns
+     - 0.007 / 0.014, 0.009 / 0.015, 0.008 / 0.011, 0.031 / 0.009
+   * - dc, tt and four mismatch samples, precise
+     - 10, 5 ns
+     - largest change 0.016
+   * - fullscale, ss_cold, fast
+     - 0.4, 0.2, 0.1 ns
+     - 0.173, 0.201, 0.194
+   * - fullscale, tt and ff_hot, fast
+     - 0.8, 0.4 ns
+     - tt 0.042, 0.024; ff_hot 0.068, 0.066
+   * - sine, tt, fast
+     - 0.8, 0.4, 0.2, 0.1 ns
+     - 0.043, 0.041, 0.040, 0.044
+
+At ss_cold the fast-mode readings move in one direction as the step shrinks
+and settle below 0.2 ns, which is a bias of the coarse step. At tt the changes
+scatter in both directions, by up to about 0.02 %FS whatever the step,
+because any change of the solver moves the chaotic bitstream. With reltol
+moved by 2 % either way, the ripple readings at tt and 0.2 ns change by up to
+0.012 %FS. The ripple edge rows moved by up to 0.040 %FS between 0.1 and
+0.05 ns at tt, so a finer step does not shrink that scatter. In precise mode
+the sign-off tolerances failed the test at ss_cold (0.017 / 0.083 %FS at
+10 ns, 0.060 / 0.011 %FS at 5 ns), which is why the defaults serve both modes.
+Tightening the charge tolerance (chgtol 1e-16) or trtol (1) at a coarse step
+also passed the halving test on the ripple case at ss_cold, but read 0.22 and
+0.21 %FS against 0.27 %FS at fine steps, so the step limit itself is what the
+readings need.
+
+The default tolerances cost nothing in precise mode, where a 105-clock dc run
+at ss_cold took the same CPU time as at the sign-off settings. In fast mode the
+same run took 1.2 to 1.5 times as long at 0.8 ns, 1.5 to 1.9 times at
+0.4 ns and 2.2 to 2.7 times at 0.2 ns (own copies of the generated decks run
+with ngspice on a loaded machine, against two runs at the sign-off settings).
 
 The timing bench (``make timing``) runs one reading of +0.25 FS, 265 clocks,
 at reltol 1e-3 and 1e-4 and reads both through sinc3. At tt, with five other
@@ -818,9 +971,11 @@ takes on two cores.
 ==========
 
 The next table gives every transistor row at the three corners, from one
-``signoff run signoff/tahra.toml`` of the committed design (3,416 s of wall
-time on the shared 8-core machine, beside the crossings), with the ring
+``signoff run signoff/tahra.toml`` of the committed design (1,856 s of wall
+time and 13,230 s of CPU time alone on the 8-core machine), with the ring
 amplifier extracted from its layout and the other blocks as schematics. Rows
+other than those read through sinc3 kept their figures of the run before the
+readout settings of section 6 changed. Rows
 with mismatch give the worst of their fixed-seed samples at tt. Figures in
 bold miss their limit.
 
@@ -834,37 +989,37 @@ bold miss their limit.
      - ff_hot
    * - dc_pos_fast, dc_neg_fast
      - 0.3 %FS
-     - 0.009, 0.029
-     - 0.027, 0.067
-     - 0.047, 0.051
+     - 0.026, 0.029
+     - 0.063, 0.140
+     - 0.011, 0.026
    * - dc_pos_precise, dc_neg_precise
      - 0.3 %FS
-     - 0.032, 0.010
-     - 0.017, 0.083
-     - 0.040, 0.076
+     - 0.012, 0.056
+     - 0.009, 0.015
+     - 0.033, 0.092
    * - dc rows, four mismatch samples, fast and precise
      - 0.3 %FS
-     - 0.041, 0.065
+     - 0.040, 0.052
      -
      -
    * - ripple_pos, ripple_neg
      - 0.25 %FS
-     - 0.021, 0.011
-     - 0.189, 0.199
-     - 0.002, 0.011
+     - 0.002, 0.008
+     - 0.165, **0.266**
+     - 0.005, 0.007
    * - ripple rows, later edges and two mismatch samples
      - 0.25 %FS
-     - 0.018
+     - 0.047
      -
      -
    * - function_fullscale
      - 0.5 %FS
-     - 0.035
-     - 0.117
-     - 0.036
+     - 0.053
+     - 0.201
+     - 0.066
    * - function_typical
      - 0.5 %FS
-     - 0.037
+     - 0.044
      -
      -
    * - settle_int1
@@ -904,28 +1059,28 @@ bold miss their limit.
      -
 
 The misses have three causes. At ss_cold in fast mode the first integrator
-is still slewing and ringing late in its phase, and the second rings across
-its dead zone (sections 4.1 and 4.3). At tt and ff_hot what is left of the
+is still slewing and ringing late in its phase, which also costs the ripple
+row its gain at the low supply, and the second rings across its dead zone
+(sections 4.1, 4.3 and 4.4). At tt and ff_hot what is left of the
 first integrator's error is the step that the ph2e edge makes (section 4.1).
 At ff_hot the first integrator's common mode is made by the top-plate switch's
 charge and the summing nodes' offset in phase 2 (section 4.2), and the
 precise-mode start-up waits on it.
 
 The readings at ss_cold in fast mode rest on an integrator that is still
-moving late in its phase, and they scatter with any change that moves the
-bitstream. ripple_pos at ss_cold read 0.292 %FS, over its limit, with trtol 7
-and 0.090 %FS with trtol 10 on the cell with minimum common-mode switches,
-and reads 0.189 %FS on the committed cell; ripple_neg there moved from 0.082 to
-0.199 %FS. Both meet their 0.25 %FS limit with little margin.
+moving late in its phase, so they depend on the solver's step (section 6).
+With the readout settings of section 6 the dc errors at ss_cold in fast mode
+doubled against the sign-off settings (0.027 and 0.067 %FS before), and
+ripple_neg there reads 0.266 %FS, over its limit (section 4.4).
 
-The zero-input reading over the four mismatch samples spans -1.02 to
-1.50 %FS (mean and three sigma) in fast mode and -0.99 to 1.42 %FS in precise
+The zero-input reading over the four mismatch samples spans -1.07 to
+1.53 %FS (mean and three sigma) in fast mode and -1.03 to 1.49 %FS in precise
 mode, a figure the specification only reports. With minimum common-mode
 switches it spanned -0.41 to 0.64 and -0.36 to 0.58 %FS. No run has isolated
 the cause of the wider spread. A likely one is the mismatch between each
 enable PMOS and its dummy, separate devices whose channel charges no longer
 cancel, which grows with their size. The dc rows, which take the reading
-against the input, stay within 0.065 %FS over the same samples.
+against the input, stay within 0.052 %FS over the same samples.
 
 8. Crossings
 ============
@@ -1431,7 +1586,8 @@ alignment the first 13 bits of the +0.25 FS segment at tt agree bit for bit
 before the two chaotic bitstreams part. The readings are compared without
 subtracting the zero-input reading, so the model's offsets are tested too.
 The next table gives the raw readings and their largest difference, from the
-whole ``signoff run`` of section 6.
+whole ``signoff run`` of section 7, with the transistors at the readout
+settings of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -1441,32 +1597,32 @@ whole ``signoff run`` of section 6.
      - Model, +0.25 / -0.5 FS
      - Largest difference
    * - tt, fast
-     - 25.0305 / -50.0053 %
+     - 25.0206 / -50.0191 %
      - 25.0076 / -49.9977 %
-     - 0.023 %FS
+     - 0.021 %FS
    * - ss_cold, fast
-     - 25.1259 / -50.1274 %
+     - 25.0526 / -50.1534 %
      - 25.0336 / -50.0671 %
-     - 0.092 %FS
+     - 0.086 %FS
    * - ff_hot, fast
-     - 24.9733 / -49.9359 %
+     - 25.0053 / -49.9596 %
      - 25.0069 / -49.9741 %
-     - 0.038 %FS
+     - 0.014 %FS
    * - tt, precise
-     - 24.9886 / -50.0122 %
+     - 25.0305 / -50.0267 %
      - 25.0160 / -50.0076 %
-     - 0.027 %FS
+     - 0.019 %FS
    * - ss_cold, precise
-     - 25.0343 / -50.0534 %
+     - 25.0282 / -49.9832 %
      - 24.9908 / -49.9985 %
-     - 0.055 %FS
+     - 0.037 %FS
    * - ff_hot, precise
-     - 25.0320 / -49.8772 %
+     - 24.9969 / -49.8764 %
      - 24.9802 / -49.8878 %
-     - 0.052 %FS
+     - 0.017 %FS
 
-The worst case is ss_cold in fast mode, where both transistor readings lie
-about 0.13 %FS further from zero than the model's. The first integrator slews
+The worst case is ss_cold in fast mode, where the transistors read the
+-0.5 FS input 0.086 %FS further from zero than the model. The first integrator slews
 and rings late in its phase there (section 4.1), and its fit residual is the
 largest of all corners (1.8e-4 FS), so the model's settling term carries that
 behaviour only in part. The fit takes no

@@ -160,9 +160,12 @@ from its layout and the other blocks as schematics with estimated wire loads,
 extracted" compares the two, "flow" is the decimator after the OpenROAD flow
 and "RTL" its testbench in Icarus. Rows with samples run at tt with fixed
 mismatch seeds. Every figure comes from one ``signoff run
-signoff/tahra.toml``, the one inside the CI run of the design as committed
-(design notes, section 6),
-and the figures that miss their limits are listed in section 13. A row with a
+signoff/tahra.toml`` of the design as committed (design notes, section 7),
+and the figures that miss their limits are listed in section 13. The
+benches read through sinc3 run at the simulator's default tolerances, with
+the fast-mode step held to 0.2 ns in the dc bench and, below 1.7 V, in the
+full-scale, ripple and sine benches, and to 0.8 ns above (design notes,
+section 6). A row with a
 run that gave no figure is recorded with none at any corner: startup_precise
 settled in 11 clocks at tt and 12 at ss_cold in that run (its run logs) and
 never within 100 clocks at ff_hot. Figures of no corner, such as the drawn
@@ -177,9 +180,9 @@ Readings are sinc3 words at ratio 64 whose window ends 256 clocks after the
 input was applied, with the decimator cleared at that point. The DC rows
 subtract the zero-input reading of the same corner and seed. The next figure
 shows the error of eleven levels from -0.75 to +0.75 FS at tt in both modes,
-from the transistors (``make transfer``, with the sign-off solver settings).
-The largest error is 0.031 %FS in fast mode and 0.055 %FS in precise mode,
-with zero readings of +0.014 and -0.018 %FS.
+from the transistors (``make transfer``, with the readout benches' solver
+settings). The largest error is 0.031 %FS in fast mode and 0.059 %FS in
+precise mode, with zero readings of +0.002 and +0.012 %FS.
 
 .. image:: transfer.png
    :alt: DC error against input level, transistors, tt
@@ -287,10 +290,10 @@ in both modes (``make model-records``).
 ==================================
 
 Offset is untrimmed. The DC rows with four fixed mismatch seeds at tt stay
-within 0.065 %FS, and the ripple rows with two seeds within 0.018 %FS. The
+within 0.052 %FS, and the ripple rows with two seeds within 0.021 %FS. The
 zero-input reading over the same four seeds, reported only, runs from
--1.02 to +1.50 %FS in fast mode and -0.99 to +1.42 %FS in precise mode as the mean less and
-plus three standard deviations.
+-1.07 to +1.53 %FS in fast mode and -1.03 to +1.49 %FS in precise mode as the
+mean less and plus three standard deviations.
 
 9. Power
 ========
@@ -442,6 +445,12 @@ The figures below miss their limits and stay on the open list
        the loop slews and rings late into its phase. At tt and ff_hot the
        step of the ph2e edge, which follows the DAC state and grows with the
        output level, stays in the window (notes 4.1, fifteen attempts)
+   * - ripple_neg
+     - 0.266 %FS at ss_cold against 0.25 %FS (extracted)
+     - At ss_cold the first integrator leaves a residual at the end of each
+       phase that grows as the supply falls, so the ripple's low half costs
+       gain. A faster pull-down removes it but makes both loops ring
+       (notes 4.4, four attempts)
    * - int2_stable_fast
      - 1.58 mV at ss_cold against 1 mV (extracted)
      - The second loop rings across its dead zone at ss_cold (notes 4.3)

@@ -38,15 +38,15 @@ the design notes.
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | SNDR at -6 dBFS (M) | 68 / 76 dB | 69.13 / 84.42 | **67.26** / 79.90 | **67.65** / 78.71 |
-| Model against transistors, DC readings (M, E) | 0.2 %FS | 0.023 / 0.027 | 0.092 / 0.055 | 0.038 / 0.052 |
-| DC error at +0.25 FS (E) | 0.3 %FS | 0.009 / 0.032 | 0.027 / 0.017 | 0.047 / 0.040 |
-| DC error at -0.5 FS (E) | 0.3 %FS | 0.029 / 0.010 | 0.067 / 0.083 | 0.051 / 0.076 |
-| DC errors, four mismatch samples, worst (E) | 0.3 %FS | 0.041 / 0.065 | | |
-| Reading shift under ripple, +0.25 FS (E) | 0.25 %FS | 0.021 | 0.189 | 0.002 |
-| Reading shift under ripple, -0.5 FS (E) | 0.25 %FS | 0.011 | 0.199 | 0.011 |
-| Ripple shift, later edges and mismatch, worst (E) | 0.25 %FS | 0.018 | | |
-| Readings at ±0.75 FS, no offset removed (E) | 0.5 %FS | 0.035 | 0.117 | 0.036 |
-| Sine words against the input (E) | 0.5 %FS | 0.037 | | |
+| Model against transistors, DC readings (M, E) | 0.2 %FS | 0.021 / 0.019 | 0.086 / 0.037 | 0.014 / 0.017 |
+| DC error at +0.25 FS (E) | 0.3 %FS | 0.026 / 0.012 | 0.063 / 0.009 | 0.011 / 0.033 |
+| DC error at -0.5 FS (E) | 0.3 %FS | 0.029 / 0.056 | 0.140 / 0.015 | 0.026 / 0.092 |
+| DC errors, four mismatch samples, worst (E) | 0.3 %FS | 0.040 / 0.052 | | |
+| Reading shift under ripple, +0.25 FS (E) | 0.25 %FS | 0.002 | 0.165 | 0.005 |
+| Reading shift under ripple, -0.5 FS (E) | 0.25 %FS | 0.008 | **0.266** | 0.007 |
+| Ripple shift, later edges and mismatch, worst (E) | 0.25 %FS | 0.047 | | |
+| Readings at ±0.75 FS, no offset removed (E) | 0.5 %FS | 0.053 | 0.201 | 0.066 |
+| Sine words against the input (E) | 0.5 %FS | 0.044 | | |
 | First integrator settling error (E) | 0.4 mV | **0.31** | **1.45** | **0.43** |
 | First integrator tail, peak-to-peak (E) | 1 mV | 0.39 / 0.39 | 0.78 / 0.33 | 0.54 / 0.55 |
 | First integrator common mode (E) | 50 mV | 26.3 / 32.0 | 4.2 / 6.5 | **66.1** / **107.0** |
@@ -63,10 +63,14 @@ the design notes.
 
 The first integrator's settling error at tt, 0.31 mV, is for the settle
 bench's steps between 0 and +0.4 V, and the row is missed at tt for steps
-centred on zero. The loop rows are in fast mode (design notes, section 3.6). The ring
-amplifier's area comes from `signoff run signoff/ringamp.toml` and the
-decimator's from its flow (design notes, section 16). The noise in the SNDR
-figures is an estimate from .noise (design notes, section 14).
+centred on zero. The readings run at the simulator's default tolerances with
+the fast-mode step held to 0.2 ns in the dc bench and, below 1.7 V, in the
+full-scale, ripple and sine benches (0.8 ns above); the ripple row misses its
+limit at ss_cold (design notes, sections 4.4 and 6). The loop rows are in fast mode
+(design notes, section 3.6). The ring amplifier's area comes from `signoff
+run signoff/ringamp.toml` and the decimator's from its flow (design notes,
+section 16). The noise in the SNDR figures is an estimate from .noise (design
+notes, section 14).
 
 ## Use
 

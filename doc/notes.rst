@@ -971,13 +971,13 @@ takes on two cores.
 ==========
 
 The next table gives every transistor row at the three corners, from one
-``signoff run signoff/tahra.toml`` of the committed design (1,856 s of wall
-time and 13,230 s of CPU time alone on the 8-core machine), with the ring
-amplifier extracted from its layout and the other blocks as schematics. Rows
-other than those read through sinc3 kept their figures of the run before the
-readout settings of section 6 changed. Rows
-with mismatch give the worst of their fixed-seed samples at tt. Figures in
-bold miss their limit.
+``signoff run signoff/tahra.toml`` of the committed design at the readout
+settings of section 6, with the ring amplifier extracted from its layout and
+the other blocks as schematics. The rows not read through sinc3 gave the same
+figures there as in the run before those settings changed (1,856 s of wall
+time and 13,230 s of CPU time alone on the 8-core machine). Rows with mismatch
+give the worst of their fixed-seed samples at tt. Figures in bold miss their
+limit.
 
 .. list-table::
    :header-rows: 1

@@ -311,16 +311,13 @@ otherwise.
      - CI took about 3.3 core-hours, of which dc was 1.6 h and ripple 0.9 h,
        and must end within 120 minutes on 2 cores.
      - serious
-     - The whole-modulator benches run at reltol 1.5e-3 and trtol 10. The
-       first moved the dc readings at tt by 0.009 %FS or less against 1e-3
-       (2e-3 moved them by 0.034 %FS and was not taken), and the second saved
-       a quarter of a precise-mode dc run for a shift of 0.021 %FS. With
-       the loop model, the agreement runs and the flow, a whole ``.ci/run``
-       took 5.85 core-hours of CPU time and 3,152 s of wall time on eight
-       cores. Eight simulations side by side each take about 1.5 times the
-       CPU time of two, so two cores would need about 117 minutes, an
-       estimate that no two-core run has checked (design notes, section 6,
-       and the open list's ci_cpu_time).
+     - The power and start-up benches run at reltol 1.5e-3 and trtol 10, and
+       the benches read through sinc3 at the default tolerances with the step
+       their readings need (E1), which makes a fast-mode clock cost 1.6 to 2.4
+       times as much. A two-core ``.ci/run`` of the committed design had not
+       ended after 90 minutes and needs several hours on the machine of that
+       run; the CI time is on the open list (design notes, section 6, and the
+       open list's ci_cpu_time).
      - the recorded CPU time of a whole ``.ci/run``
    * - B1
      - At -40 C with a 1.98 V supply the second stage runs in triode with

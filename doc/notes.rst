@@ -916,48 +916,65 @@ at reltol 1e-3 and 1e-4 and reads both through sinc3. At tt, with five other
 benches sharing the machine, it took 0.71 s of CPU per clock in both modes,
 and the readings did not move between the two tolerances.
 
-The whole CI run (``.ci/run`` in a fresh clone with an empty HOME, tests,
-layout and ``signoff run`` on both configurations, with every bench at its
-corners and samples and every fault) of the committed design, alone on the
-machine, took 1,728 s of wall time and 11,072 s, 3.08 core-hours, of CPU time
-(user plus system) on its eight cores, and ended with SIGNOFF OPEN on both
-configurations. An earlier CI run of the same design, partly beside a ``make
-crossings``, took 1,930 s and 11,625 s. Both runs' values.csv match, figure
-for figure, a separate ``signoff run signoff/tahra.toml`` of the same design.
-The cell with minimum common-mode switches took 1,403 s and 9,074 s (2.52
-core-hours) in one CI run and 1,158 s and 7,315 s in another; no run has split
-the rise between the wider switches' transients and the machine's load. By the
-run folders' times of the earlier cell, the dc bench takes 52 % of the
-simulation time, ripple 25 %, and fullscale and startup 6 % each. On two cores
-the committed design's CPU time would take about 92 minutes, inside the 120
-minutes but with less room for the loop model and the decimator's flow than
-before. Two whole ``signoff run signoff/tahra.toml`` runs of earlier designs,
-each beside a ``make crossings``, took 11,675 s of CPU time at trtol 7 (on a
-design since reverted, section 4.1) and 9,804 s at trtol 10; the committed
-design's run of section 7, beside the crossings and up to twelve scratch
-simulations, took 19,953 s, which suggests that CPU time on this machine grows
-with its load.
+Earlier designs, before the loop model, the agreement runs and the flow
+joined CI, took 1,158 to 1,930 s of wall time and 7,315 to 11,625 s of CPU
+time (user plus system) per ``.ci/run`` on eight cores, and the dc bench then
+took 52 % of the simulation time, ripple 25 %, and fullscale and startup 6 %
+each. Two whole ``signoff run signoff/tahra.toml`` runs of earlier designs,
+each beside a ``make crossings``, took 11,675 s and 9,804 s of CPU time, and
+one beside the crossings and up to twelve scratch simulations 19,953 s, so
+CPU time on this machine grows with its load.
 
 With the loop model, the agreement runs and the decimator's flow added, one
 whole ``signoff run signoff/tahra.toml`` on six cores, beside the model
 records of section 14 on two more, took 3,452 s of wall time and 18,288 s of
-CPU time. The figures of the datasheet and of sections 14 and 15 come from
-it. Summed over their runs, the benches took these wall times: dc 5,465 s,
+CPU time at the settings of then. The figures of section 14 come from it.
+Summed over their runs, the benches took these wall times: dc 5,465 s,
 ripple 3,839 s, agreement 2,163 s, model 2,098 s, fullscale 979 s, startup
 964 s, sine 645 s, settle_int1 622 s, settle_int2 439 s, sinc3_flow 426 s and
 power 174 s. The model bench has since dropped its second seed, which the
-model records still run, and the planted model fault runs at tt alone.
+model records still run, and the planted model fault runs at tt alone. Before
+the readout settings above, a ``.ci/run`` of the circuit now committed (fresh
+clone, empty HOME) took 1,430 s of wall time and 9,401 s of CPU time on an
+eight-core machine, and 4,391 s (73 minutes) and 8,410 s on two of its cores
+(``taskset -c 0,1``).
 
-The CI run of the design as committed (``.ci/run`` in a fresh clone with an
-empty HOME, alone on the machine's eight cores: tests, layout, ``signoff
-run`` on both configurations with every fault) took 3,152 s of wall time and
-21,045 s of CPU time (user plus system), 5.85 core-hours, and ended with
-SIGNOFF OPEN on both configurations. Its values.csv equals that of the whole
-run above figure for figure, with sndr_fast_typical added. This is well over
-the plan's 3 core-hours, and at the CPU time measured here two cores would
-take 175 minutes, over the 120 allowed. The contention measured below makes
-that an upper bound, and suggests about 117 minutes on two cores, but no run
-on two cores has been made, so the CI time stays on the open list.
+The readout settings raise the cost of a fast-mode clock. A 63-clock dc run
+at tt in fast mode, four copies side by side (own copies of the generated
+deck, ngspice with one thread each), took 36.7 s of user time at the
+sign-off configuration's settings and, at the default tolerances, 58.4 s
+with a 0.8 ns step, 66.0 s with 0.4 ns and 86.6 s with 0.2 ns. Timings on
+the machine of these runs scatter: the same run at the sign-off settings
+took 34.6 to 52.9 s in four more runs, each on its own core beside a
+two-core CI run, so these ratios are known to about a quarter.
+
+On that machine the ``.ci/run`` of the design as committed does not end in
+time. On its eight cores a run was stopped after 75 minutes, with the model
+and agreement benches and eight of the fourteen dc runs done and the
+remaining dc runs and the ripple bench under way. Its dc runs took 1,595 to
+2,037 s of wall time each in fast mode and 923 to 1,258 s in precise mode,
+and its agreement runs 783 to 1,190 s, with eight simulations side by side.
+On two cores (``taskset -c 0,1``, with the other cores idle but for about
+40 minutes of single timing runs) a run was stopped after 5,489 s, having
+spent 10,556 s of CPU time (user plus system) and finished the model and
+agreement benches and the dc bench's six corner runs. Its dc runs took 1,057
+to 1,140 s each in fast mode and 568 to 722 s in precise mode, and its
+agreement runs 459 to 812 s. Scaled from these runs by their clock counts
+and steps, the eight dc mismatch runs, the ripple, fullscale and sine
+benches and the rest need about 21,000 s of CPU time more, so the whole run
+needs about 32,000 s, some four and a half hours on two cores, against the
+120 minutes CI is given and the 90 minutes the project holds it to. The CI
+time stays on the open list.
+
+Three coarser steps pass the halving test but are not taken yet. The dc
+bench at ff_hot in fast mode read 0.011 / 0.029 %FS at 0.8 ns, 0.018 /
+0.025 %FS at 0.4 ns and 0.011 / 0.026 %FS at 0.2 ns, and by the timing
+above 0.8 ns takes about a third less time than 0.2 ns; at ss_cold it passes at 0.4 ns (table above); and in precise
+mode at tt it read 0.011 / 0.048 %FS with a tclk/10 step against 0.012 /
+0.056 %FS with tclk/20 (own copies of the CI run's generated decks). Together
+they would save under a tenth of the CI's CPU time. The readout rows at tt
+need 0.2 ns in the dc bench, where coarser steps moved its mismatch samples by
+0.025 and 0.027 %FS.
 
 CPU time on this machine also depends on how many simulations share it. A
 64-clock dc run at tt in fast mode took 25.6 s of user time alone, 24.4 and

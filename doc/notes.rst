@@ -937,7 +937,9 @@ model records still run, and the planted model fault runs at tt alone. Before
 the readout settings above, a ``.ci/run`` of the circuit now committed (fresh
 clone, empty HOME) took 1,430 s of wall time and 9,401 s of CPU time on an
 eight-core machine, and 4,391 s (73 minutes) and 8,410 s on two of its cores
-(``taskset -c 0,1``).
+(``taskset -c 0,1``). Those figures and the ones below differ by more than
+the settings' cost explains, so the machines of the two sets of runs differ
+in speed; no CI run has timed both settings on one machine.
 
 The readout settings raise the cost of a fast-mode clock. A 63-clock dc run
 at tt in fast mode, four copies side by side (own copies of the generated
@@ -969,12 +971,12 @@ time stays on the open list.
 Three coarser steps pass the halving test but are not taken yet. The dc
 bench at ff_hot in fast mode read 0.011 / 0.029 %FS at 0.8 ns, 0.018 /
 0.025 %FS at 0.4 ns and 0.011 / 0.026 %FS at 0.2 ns, and by the timing
-above 0.8 ns takes about a third less time than 0.2 ns; at ss_cold it passes at 0.4 ns (table above); and in precise
-mode at tt it read 0.011 / 0.048 %FS with a tclk/10 step against 0.012 /
+above 0.8 ns takes about a third less time than 0.2 ns; at ss_cold it passes
+at 0.4 ns (table above); and in precise mode at tt it read 0.011 / 0.048 %FS with a tclk/10 step against 0.012 /
 0.056 %FS with tclk/20 (own copies of the CI run's generated decks). Together
 they would save under a tenth of the CI's CPU time. The readout rows at tt
-need 0.2 ns in the dc bench, where coarser steps moved its mismatch samples by
-0.025 and 0.027 %FS.
+need 0.2 ns in the dc bench, where coarser steps moved the readings of tt and
+its mismatch samples by up to 0.025 and 0.027 %FS.
 
 CPU time on this machine also depends on how many simulations share it. A
 64-clock dc run at tt in fast mode took 25.6 s of user time alone, 24.4 and
